@@ -1,0 +1,51 @@
+# ------------------------------------------------------------
+# Makefile   Pegmar eFuse read path build and tests
+# ------------------------------------------------------------
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+NGSPICE  ?= ngspice
+
+BUILD    := build
+
+.PHONY: all rtl read test test-seq test-cosim test-generated clean
+
+all: rtl
+
+# sequencer for ngspice d_cosim (ivlng)
+rtl: $(BUILD)/efuse_seq.vvp
+
+$(BUILD)/efuse_seq.vvp: rtl/efuse_seq.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ rtl/efuse_seq.sv
+
+# fuse row read at typical, every mode
+read: rtl
+	signoff sim signoff/efuse.toml read --corner tt
+	@grep '^mode' $(BUILD)/signoff/efuse.sim.read/spec/read/tt/run.log
+
+# tests
+test: test-generated test-seq
+
+# generated netlists equal their generators' output
+test-generated: | $(BUILD)
+	tclsh blocks/colsel16.tcl > $(BUILD)/colsel16.spice
+	diff -u blocks/colsel16.spice $(BUILD)/colsel16.spice
+
+# directed sequencer test
+# -q hides the simulator's own $$stop line, so the bench writes to the
+# stdout descriptor and its last line is the summary.
+test-seq: $(BUILD)/seq_tb.vvp
+	$(VVP) -N -q $(BUILD)/seq_tb.vvp
+
+$(BUILD)/seq_tb.vvp: tests/seq_tb.sv rtl/efuse_seq.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s seq_tb -o $@ tests/seq_tb.sv rtl/efuse_seq.sv
+
+# sequencer inside ngspice
+test-cosim: rtl
+	$(NGSPICE) -b tests/cases/cosim_smoke.sp
+
+$(BUILD):
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,62 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------
+# colsel16.tcl   writes colsel16.spice, the 16-way column select
+# ------------------------------------------------------------
+# usage: tclsh blocks/colsel16.tcl > blocks/colsel16.spice
+
+# junction areas for a 0.34 um diffusion
+proc device {name drain gate source bulk type width length {fingers 1} {comment ""}} {
+    set w [string trimright $width u]
+    set area [format %.4g [expr {$w * 0.34}]]
+    set perimeter [format %.4g [expr {2 * ($w + 0.34)}]]
+    set line [format "%-8s %-6s %-6s %-4s %-4s %s w=%s l=%s" $name $drain $gate $source $bulk $type $width $length]
+    if {$fingers > 1} { append line " ng=$fingers" }
+    append line " as=${area}p ad=${area}p ps=${perimeter}u pd=${perimeter}u"
+    if {$comment ne ""} { append line " ; $comment" }
+    return $line
+}
+
+# two starved inverters, no bias current
+proc driver {index input middle gate second_n second_p {comments {}}} {
+    lassign $comments first_comment rise_comment fall_comment
+    lappend lines [device xpa$index $middle $input VDD VNW sg13_lv_pmos 0.15u 0.5u 1 $first_comment]
+    lappend lines [device xna$index $middle $input VSS SUB sg13_lv_nmos 0.15u 1u]
+    lappend lines [device xpb$index $gate $middle VDD VNW sg13_lv_pmos 0.15u $second_p 1 $rise_comment]
+    lappend lines [device xnb$index $gate $middle VSS SUB sg13_lv_nmos 0.15u $second_n 1 $fall_comment]
+    return $lines
+}
+
+set ports "VDD VSS SUB VNW BL"
+for {set i 0} {$i < 16} {incr i} { append ports " F$i" }
+for {set i 0} {$i < 16} {incr i} { append ports " S$i" }
+append ports " DIS"
+
+puts "* ------------------------------------------------------------"
+puts "* colsel16.spice   16-way column select, written by colsel16.tcl"
+puts "* ------------------------------------------------------------"
+puts ".subckt colsel16 $ports"
+
+# column switches
+for {set i 0} {$i < 16} {incr i} {
+    puts "* channel $i"
+    if {$i == 0} {
+        set comments {{slow SB edge, no kick into G} {starved: rise >= 1.5 ns at ff_hot} {starved: fall >= 1.5 ns at ff_hot}}
+        set switch_comment "R_on <= 200 ohm at ss_cold; min L leaks least"
+        set wire_comment " ; select line estimate"
+    } else {
+        set comments {}
+        set switch_comment ""
+        set wire_comment ""
+    }
+    puts [join [driver $i S$i SB$i G$i 1.8u 0.5u $comments] \n]
+    puts "cwire_g$i G$i VSS 10f$wire_comment"
+    puts [device xsw$i BL G$i F$i SUB sg13_lv_nmos 6u 0.13u 3 $switch_comment]
+}
+
+# discharge switch
+puts "* discharge switch, same driver with a lighter load"
+puts [join [driver dis DIS DISB GDIS 2.2u 0.8u {{} {L=0.8u for the lighter load} {L=2.2u for the lighter load}}] \n]
+puts "cwire_gdis GDIS VSS 10f"
+puts [device xdis BL GDIS VSS SUB sg13_lv_nmos 2u 0.13u 1 "BL < 20 mV at 15 uA"]
+puts "cwire_bl BL VSS 150f ; BL route estimate"
+puts ".ends"

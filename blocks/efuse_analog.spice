@@ -1,0 +1,9 @@
+* ------------------------------------------------------------
+* efuse_analog.spice   read core with the column select
+* ------------------------------------------------------------
+.subckt efuse_analog VDD VSS SUB VNW IREF F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15
++ S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 DIS BEN TS1 TS2 TS5 LCLK Q QB
+xcore   VDD VSS SUB VNW IREF bl BEN TS1 TS2 TS5 LCLK Q QB efuse_core
+xcolsel VDD VSS SUB VNW bl F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15
++ S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 DIS colsel16
+.ends efuse_analog

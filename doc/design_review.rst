@@ -1,0 +1,51 @@
+.. ------------------------------------------------------------
+.. design_review.rst   faults found in the plan and their fixes
+.. ------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed twice by reading, before circuits existed, by reviewers
+who had no part in it. Each finding below is a concrete failing case worked
+through the plan. Severity is high where a locked row would fail, medium where
+its margin would be lost, and low otherwise. The state of each fix in the
+circuits is tracked in the review table of docs/review.md.
+
+First review
+------------
+
+The table lists the first round's findings.
+
+==== ======== =========================================================== ================================================================ ==============================
+id   severity failing case                                                fix                                                              covered by
+==== ======== =========================================================== ================================================================ ==============================
+R1   high     50-100 ps select edges couple 35-90 uA into a 0 ohm fuse    slew-limited select drivers (>= 1.5 ns), DIS overlaps both edges read.ifuse_pk_ua, every corner
+R2   high     latch clock 10 ns after select: 5k tap 80 % settled         latch clock 30 ns after the select edge                          seq_tb, flip_5k
+R3   high     preamp gain falls 2x to ff_hot, offset sigma 0.78 mV        gain >= 3.3 at ff_hot, latch sigma <= 1.0 mV, 4 instances a side preamp.gain, offset_sigma
+R4   medium   output common mode 0.4 V puts the pair in triode at ff_hot  output common mode 0.2 V, pair VSD >= 0.13 V                      preamp.vsd_pair_v
+R5   high     bursts arrive differential, 1-2 mV                         BL through a sense-gate copy, replica junctions on SENSE         disturb, every corner
+R6   medium   one dummy at the ladder foot biased unlike the column switch one dummy a tap, sensed at its drain                              flip rows
+R7   high     NWIN in no port list: the pair's well floats                efuse_core ties NWIN to VNW                                      read, LVS of the core
+R8   high     no IREF: all bits alike and DONE still rises                two check reads, DONE withheld unless both pass                  noiref, seq_tb
+R9   medium   power-up with EN high leaves the sequencer in a random state EN low is the only reset and must be low while VDD ramps          seq_tb
+R10  medium   3,600 restarted transients for the flip rows                three taps in one transient, 8 bisection steps                  CI run time
+R11  medium   preamp output pole leaves 3-11 % of the step at 30 ns       output tau <= 4 ns at ss_cold                                    preamp.tau_ns, flip rows
+R12  high     flip_1k budgeted at typical, 19 % at ff_hot                 budget at the worst corner, aim 3 sigma + bias <= 15 %           flip_1k at ff_hot
+==== ======== =========================================================== ================================================================ ==============================
+
+Second review
+-------------
+
+The second round's cases held for the plan as it then stood. The table lists
+them.
+
+==== ======== =========================================================== ================================================================ ==============================
+id   severity failing case                                                fix                                                              covered by
+==== ======== =========================================================== ================================================================ ==============================
+S1   high     a bisection that resets the circuit redraws mismatch at     fuse resistors stepped with alter, which keeps the sample        flip, repeat check in notes
+              each step: a true 7.5 % sigma reads as 4.9 %
+S2   high     the offset bench drives internal preamp inputs, so on the   offset taken at the core's ports, BL against the SENSE net      offset
+              extracted core it would simulate schematic devices
+S3   medium   disturbance at the 2k tap only; a mode 10 read of an       every tap, with 500 ohm, 10 kohm and tap-valued fuses            disturb
+              intact fuse sees 2.5 mV of input mismatch
+==== ======== =========================================================== ================================================================ ==============================

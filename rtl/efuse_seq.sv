@@ -1,0 +1,183 @@
+// ------------------------------------------------------------
+// efuse_seq.sv   eFuse row read sequencer and shift register
+// ------------------------------------------------------------
+`timescale 1ns/1ps
+
+module efuse_seq (
+    input  logic        clk,
+    input  logic        en,
+    input  logic [1:0]  tm,
+    input  logic        q,
+    output logic [15:0] s,
+    output logic        dis,
+    output logic        ben,
+    output logic        ts1,
+    output logic        ts2,
+    output logic        ts5,
+    output logic        lclk,
+    output logic        dout,
+    output logic        done
+);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        SETTLE,
+        CHECK_LOW,
+        CHECK_HIGH,
+        FUSE,
+        SHIFT,
+        FINISH
+    } state_type;
+
+    // enable synchroniser
+    logic [1:0] enable_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge en)
+        if (!en) enable_sync <= 2'b00;
+        else     enable_sync <= {enable_sync[0], 1'b1};
+
+    assign reset_n = enable_sync[1];
+
+    // sequence state
+    state_type  state, state_next;
+    logic [3:0] count, count_next;
+    logic [1:0] phase, phase_next;
+    logic       reading, reading_next;
+    logic       capture;
+
+    assign reading = (state == CHECK_LOW) || (state == CHECK_HIGH) || (state == FUSE);
+    assign capture = reading && (phase == 2'd1);
+
+    always_comb begin
+        state_next = state;
+        count_next = count;
+        phase_next = phase;
+        case (state)
+            IDLE: begin
+                state_next = SETTLE;
+                count_next = 4'd0;
+                phase_next = 2'd0;
+            end
+            SETTLE: begin
+                count_next = count + 4'd1;
+                if (count == 4'd15) state_next = CHECK_LOW;
+            end
+            CHECK_LOW, CHECK_HIGH, FUSE: begin
+                phase_next = (phase == 2'd2) ? 2'd0 : phase + 2'd1;
+                if (phase == 2'd2) begin
+                    if (state == CHECK_LOW)  state_next = CHECK_HIGH;
+                    if (state == CHECK_HIGH) state_next = FUSE;
+                    if (state == FUSE) begin
+                        count_next = count + 4'd1;
+                        if (count == 4'd15) state_next = SHIFT;
+                    end
+                end
+            end
+            SHIFT: begin
+                count_next = count + 4'd1;
+                if (count == 4'd15) state_next = FINISH;
+            end
+            FINISH: ;
+            default: state_next = IDLE;
+        endcase
+    end
+
+    assign reading_next = (state_next == CHECK_LOW) || (state_next == CHECK_HIGH) ||
+                          (state_next == FUSE);
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            state <= IDLE;
+            count <= 4'd0;
+            phase <= 2'd0;
+        end else begin
+            state <= state_next;
+            count <= count_next;
+            phase <= phase_next;
+        end
+
+    // rising-edge halves of the analog controls
+    // Each of s and dis changes on both clock edges, so each is one
+    // rising-edge flop combined with its falling-edge copy. Only one of the
+    // two ever changes at a given edge, which keeps the gate hazard-free.
+    logic [15:0] select_rise;
+    logic        discharge_rise;
+    logic        latch_rise;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            select_rise    <= 16'd0;
+            discharge_rise <= 1'b1;
+            latch_rise     <= 1'b0;
+        end else begin
+            for (int i = 0; i < 16; i++)
+                select_rise[i] <= (state_next == FUSE) && (count_next == i) && (phase_next != 2'd2);
+            discharge_rise <= !(((state_next == CHECK_HIGH) || (state_next == FUSE)) &&
+                                (phase_next != 2'd2));
+            latch_rise     <= reading_next && (phase_next == 2'd1);
+        end
+
+    // falling-edge copies
+    logic [15:0] select_fall;
+    logic        discharge_fall;
+    logic        latch_fall;
+
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) begin
+            select_fall    <= 16'd0;
+            discharge_fall <= 1'b1;
+            latch_fall     <= 1'b0;
+        end else begin
+            select_fall    <= select_rise;
+            discharge_fall <= discharge_rise;
+            latch_fall     <= latch_rise;
+        end
+
+    assign s    = select_rise | select_fall;
+    assign dis  = discharge_rise | discharge_fall;
+
+    // The latch clock falls 50 ns after the select edge, once DIS holds BL:
+    // the latch's reset kick then flows into DIS rather than the fuse.
+    assign lclk = latch_fall;
+
+    // bias, tap select, capture and shift-out
+    logic [15:0] bits;
+    logic        check_pass;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            ben        <= 1'b0;
+            ts1        <= 1'b0;
+            ts2        <= 1'b0;
+            ts5        <= 1'b0;
+            bits       <= 16'd0;
+            check_pass <= 1'b0;
+            dout       <= 1'b0;
+            done       <= 1'b0;
+        end else begin
+            ben <= (state_next == SETTLE) || reading_next;
+
+            if (state == IDLE) begin
+                ts1 <= (tm == 2'b01);
+                ts2 <= (tm == 2'b00) || (tm == 2'b11);
+                ts5 <= (tm == 2'b10);
+            end else if (state_next == SHIFT) begin
+                ts1 <= 1'b0;
+                ts2 <= 1'b0;
+                ts5 <= 1'b0;
+            end
+
+            if (capture && (state == CHECK_LOW))  check_pass <= !q;
+            if (capture && (state == CHECK_HIGH)) check_pass <= check_pass && q;
+
+            if (capture && (state == FUSE))
+                bits <= {q, bits[15:1]};
+            else if (state_next == SHIFT)
+                bits <= {1'b0, bits[15:1]};
+
+            dout <= (state_next == SHIFT) && bits[0];
+            done <= (state_next == FINISH) && check_pass;
+        end
+
+endmodule

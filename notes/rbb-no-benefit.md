@@ -1,0 +1,20 @@
+# Reverse-biased well shows no benefit
+
+**Seen.** The rbb bench at tt (schematic, `signoff sim signoff/efuse.toml rbb
+--corner tt`) gave 165 uV of input-referred disturbance with the input pair's
+well at VNW, against 147 uV with the well tied to the pair's sources:
+-1.0 dB, where the stretch row asks for 3 dB less with the reverse-biased
+well. The preamp's scratch check with unequal source networks found the same
+(3.93 mV against 3.94 mV at the output).
+
+**Cause.** In this first cut the burst reaches the decision mostly through
+capacitance: the pair's gate-to-well capacitance (about 1 pF a side in weak
+inversion) into source networks that are not alike during a read, and the
+junctions of BL and SENSE to the substrate. The body-effect path that reverse
+bias weakens (gmb/gm) is the smaller one. With the well at VNW, the burst in
+series with the n-well tie also reaches the pair's well directly, which the
+tied well escapes.
+
+**Fix.** None yet; the row gates nothing. Matching the input networks better
+(replica load on BLS as well as on SENSE) would expose the gmb path that the
+reverse bias is meant to weaken.
