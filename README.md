@@ -34,7 +34,42 @@ Q is 1 when V(BLS) is above V(SENSE), that is when the fuse is above the tap.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, since no layout is drawn yet,
+and was made by one run of `signoff run signoff/efuse.toml` on 2026-12-24
+(42 minutes on 7 cores), at the corners tt (1.2 V, 25 C), ss_cold (1.08 V,
+0 C) and ff_hot (1.32 V, 105 C). Flip and offset rows are over 40 fixed-seed
+mismatch samples a corner. The worst corner is given.
+
+| row | limit | figure | worst corner | state |
+|-----|-------|--------|--------------|-------|
+| read_typ: wrong bits, modes 00, 01, 10 | 0 | 0 | tt | met |
+| read_all: wrong bits, every corner | 0 | 0 | all | met |
+| fuse_current_peak | 20 uA | 44.7 uA (tt 26.2, ss_cold 18.6) | ff_hot | missed, pending |
+| supply_current, analog blocks | 250 uA | 88.9 uA | tt | met |
+| flip_1k, 3 sigma about the mean | +-20 % | -11.6 % | ff_hot | met |
+| flip_2k, 3 sigma about the mean | +-20 % | +5.2 % | ss_cold | met |
+| flip_5k, 3 sigma about the mean | +-20 % | +15.0 % | ss_cold | met |
+| offset_sigma | 0.7 mV | 0.43 mV | ff_hot | met |
+| latch_time, 10 kohm fuse | 40 ns | 32.9 ns | ss_cold | met |
+| disturbance | 1 mV | 1.94 mV (tt 1.74, ss_cold 1.52) | ff_hot | missed, pending |
+| enable_low_leak | 50 nA | 0.0004 nA | ff_hot | met |
+| rbb_benefit (stretch) | 3 dB | -1.0 dB | tt | missed, gates nothing |
+| noiref: DONE with no IREF (own row) | 0 | 0 | all | met |
+| preamp_gain (own row) | 3.3 | 3.87 | ff_hot | met |
+| preamp_headroom, pair VSD (own row) | 0.13 V | 0.226 V | ff_hot | met |
+| preamp noise, input-referred rms (estimate from .noise) | none | 79 uV | tt | printed |
+| model_1k, model_2k, model_5k | +-5 % | not built | | pending |
+| logic_bench, logic_reset | 0 | not built as command benches | | pending |
+| flow_route, flow_setup, flow_hold | 0 | not built | | pending |
+
+The supply current covers the analog blocks only. The sequencer runs in
+Icarus through d_cosim and draws nothing in the simulation. Its current will
+come from the flow's power estimate once the flow is run.
+
+Every open row and every part not yet built (the drawn core and its
+extraction, the model, the logic bench and flow, the planted faults, the
+datasheet) stands in signoff/pending, which CI prints. With that list the run
+ends SIGNOFF OPEN, which is not a sign-off: only SIGNOFF PASS is.
 
 ## 3. Tools
 
