@@ -87,7 +87,7 @@ The project needs these tools, all present on the build machine:
 The main job reads the fuse row at the typical corner and prints the 16 bits
 of each mode:
 
-    make rtl read
+    make read
 
 The tests (the sequencer's directed test in Icarus) run with:
 
