@@ -7,7 +7,8 @@ margin-read modes. A cascoded PMOS mirror forces 15 uA into the selected fuse
 and into an rppd reference ladder. A PMOS-input preamplifier compares the two,
 and a StrongARM latch decides 30 ns after each select edge. The input pair of
 the preamplifier sits in its own n-well held at reverse body bias, which lowers
-gmb/gm so less substrate and well noise reaches the decision. The row's bits
+gmb/gm so that less substrate and well noise reaches the decision. In this
+first cut the benefit does not show yet (rbb_benefit below). The row's bits
 shift out serially, fuse 0 first, followed by a done flag.
 
 ## 1. Block diagram
