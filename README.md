@@ -37,9 +37,11 @@ Q is 1 when V(BLS) is above V(SENSE), that is when the fuse is above the tap.
 
 Every figure below comes from the schematic, since no layout is drawn yet,
 and was made by one run of `signoff run signoff/efuse.toml` on 2026-12-24
-(42 minutes on 7 cores), at the corners tt (1.2 V, 25 C), ss_cold (1.08 V,
-0 C) and ff_hot (1.32 V, 105 C). Flip and offset rows are over 40 fixed-seed
-mismatch samples a corner. The worst corner is given.
+(42 minutes on 7 cores). The clean-clone run of `.ci/run` the same day gave
+the same figures, with the sign-off part taking 31 minutes on 8 cores. The
+corners are tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
+105 C). Flip and offset rows are over 40 fixed-seed mismatch samples a corner.
+The worst corner is given.
 
 | row | limit | figure | worst corner | state |
 |-----|-------|--------|--------------|-------|
