@@ -92,7 +92,8 @@ of each mode:
 
     make read
 
-The tests (the sequencer's directed test in Icarus) run with:
+The tests (the sequencer's directed test in Icarus, and a check that the
+generated column-select netlist equals its generator's output) run with:
 
     make test
 
@@ -104,7 +105,7 @@ signoff/pending.
 
 | path | contents |
 |------|----------|
-| blocks/ | one SPICE subcircuit a block: mirror, colsel16, ladder, preamp, latch, and the levels efuse_core and efuse_analog |
+| blocks/ | one SPICE subcircuit a block: mirror, colsel16 (written by colsel16.tcl), ladder, preamp, latch, and the levels efuse_core and efuse_analog |
 | rtl/efuse_seq.sv | read sequencer and shift register |
 | benches/ | ngspice benches, one a figure group |
 | signoff/ | efuse.toml (kind models), the locked limits, and pending |
