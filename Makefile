@@ -19,9 +19,12 @@ $(BUILD)/efuse_seq.vvp: rtl/efuse_seq.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/efuse_seq.sv
 
 # fuse row read at typical, every mode
+# The bits are printed even when a row of the bench is missed; the exit
+# status still reports the miss.
 read: rtl
-	signoff sim signoff/efuse.toml read --corner tt
-	@grep '^mode' $(BUILD)/signoff/efuse.sim.read/spec/read/tt/run.log
+	@status=0; signoff sim signoff/efuse.toml read --corner tt || status=$$?; \
+	grep '^mode' $(BUILD)/signoff/efuse.sim.read/spec/read/tt/run.log || status=1; \
+	exit $$status
 
 # tests
 test: test-generated test-seq

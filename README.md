@@ -92,6 +92,9 @@ of each mode:
 
     make read
 
+It exits non-zero while a row of the read bench is missed, after printing the
+bits.
+
 The tests (the sequencer's directed test in Icarus, and a check that the
 generated column-select netlist equals its generator's output) run with:
 
