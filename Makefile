@@ -5,18 +5,27 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
 NGSPICE  ?= ngspice
+KLAYOUT  ?= klayout
+PDK_ROOT ?= /opt/pdk
 
 BUILD    := build
 
-.PHONY: all rtl read test test-seq test-cosim test-generated clean
+.PHONY: all rtl layout read test test-seq test-cosim test-generated clean
 
-all: rtl
+all: rtl layout
 
 # sequencer for ngspice d_cosim (ivlng)
 rtl: $(BUILD)/efuse_seq.vvp
 
 $(BUILD)/efuse_seq.vvp: rtl/efuse_seq.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/efuse_seq.sv
+
+# drawn core, written by its KLayout script
+layout: $(BUILD)/gds/efuse_core.gds
+
+$(BUILD)/gds/efuse_core.gds: layout/efuse_core.py | $(BUILD)
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/efuse_core.py -rd out=$@
 
 # fuse row read at typical, every mode
 # The bits are printed even when a row of the bench is missed; the exit
@@ -30,9 +39,14 @@ read: rtl
 test: test-generated test-seq
 
 # generated netlists equal their generators' output
-test-generated: | $(BUILD)
+test-generated: $(BUILD)/seq_timing.vvp | $(BUILD)
 	tclsh blocks/colsel16.tcl > $(BUILD)/colsel16.spice
 	diff -u blocks/colsel16.spice $(BUILD)/colsel16.spice
+	$(VVP) -N -q $(BUILD)/seq_timing.vvp > $(BUILD)/timing.spice
+	diff -u benches/timing.spice $(BUILD)/timing.spice
+
+$(BUILD)/seq_timing.vvp: tests/seq_timing.sv rtl/efuse_seq.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s seq_timing -o $@ tests/seq_timing.sv rtl/efuse_seq.sv
 
 # directed sequencer test
 # -q hides the simulator's own $$stop line, so the bench writes to the

@@ -11,9 +11,9 @@ vtm0 ptm0 0 0
 
 .control
 save v(done) v(vdd)
-tran 50p 1900n
+tran 50p 2300n 0 1n
 meas tran vrail find v(vdd) at=1n
-meas tran vdone max v(done) from=1700n to=1900n
+meas tran vdone max v(done) from=2100n to=2300n
 let done_high = vdone gt vrail/2
 print done_high
 .endc

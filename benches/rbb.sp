@@ -2,6 +2,13 @@
 * rbb.sp   reverse-biased well against a well tied to source
 * ------------------------------------------------------------
 
+.include ../blocks/mirror.spice
+.include ../blocks/ladder.spice
+.include ../blocks/preamp.spice
+.include ../blocks/latch.spice
+.include timing.spice
+.param t_first=5n
+
 * rails, with the burst in series with the SUB and n-well ties
 vdd   vdd  0 {vdd}
 vdig  vdig 0 {vdd}
@@ -14,10 +21,10 @@ riref vdd  iref 10meg
 * Path a has the input pair's well at VNW (reverse body bias), path b has it
 * tied to the pair's sources.
 xmirror_a vdd 0 sub vnw iref ben bl_a force_a pbias_a mirror
-xladder_a vdd 0 sub vnw force_a sense_a bl_a bls_a ben 0 ts2 0 ladder
+xladder_a vdd 0 sub vnw force_a sense_a ben dis 0 ts2 0 ladder
 xpreamp_a vdd 0 sub vnw vnw bls_a sense_a outp_a outn_a cs_a pbias_a ben preamp
 xlatch_a  vdd 0 sub vnw outp_a outn_a lclk q_a qb_a latch
-xcolsel_a vdd 0 sub vnw bl_a fa0 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1
+xcolsel_a vdd 0 sub vnw bl_a bls_a fa0 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1
 + s0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dis colsel16
 rfa0 fa0 0 2k
 rfa1 fa1 0 33.3
@@ -25,20 +32,17 @@ rfa1 fa1 0 33.3
 iref_b  vdd  iref_b 10u
 riref_b vdd  iref_b 10meg
 xmirror_b vdd 0 sub vnw iref_b ben bl_b force_b pbias_b mirror
-xladder_b vdd 0 sub vnw force_b sense_b bl_b bls_b ben 0 ts2 0 ladder
+xladder_b vdd 0 sub vnw force_b sense_b ben dis 0 ts2 0 ladder
 xpreamp_b vdd 0 sub vnw cs_b bls_b sense_b outp_b outn_b cs_b pbias_b ben preamp
 xlatch_b  vdd 0 sub vnw outp_b outn_b lclk q_b qb_b latch
-xcolsel_b vdd 0 sub vnw bl_b fb0 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1
+xcolsel_b vdd 0 sub vnw bl_b bls_b fb0 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1
 + s0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dis colsel16
 rfb0 fb0 0 2k
 rfb1 fb1 0 33.3
 
 * one fuse read from a settled bias: select at 5 ns, decision at 35 ns
-vben  pben  0 {vdd}
+.include sequence.spice
 vts2  pts2  0 {vdd}
-vs0   ps0   0 pwl(0 0 5n 0 5.1n {vdd})
-vdis  pdis  0 pwl(0 {vdd} 15n {vdd} 15.1n 0)
-vlclk plclk 0 pwl(0 0 35n 0 35.1n {vdd})
 xb_ben  ben  pben  vdig 0 sg13g2_buf_1
 xb_ts2  ts2  pts2  vdig 0 sg13g2_buf_1
 xb_s0   s0   ps0   vdig 0 sg13g2_buf_1

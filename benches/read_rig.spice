@@ -1,57 +1,7 @@
 * ------------------------------------------------------------
 * read_rig.spice   read path with the sequencer in the loop
 * ------------------------------------------------------------
-.include ../blocks/efuse_analog.spice
-.include ../blocks/efuse_core.spice
-
-* rails
-* The standard cells run from their own source, so that vdd carries the
-* analog blocks' current alone.
-vdd   vdd  0 {vdd}
-vdig  vdig 0 {vdd}
-vsub  sub  0 0
-vnw   vnw  vdd 0
-iref  vdd  iref {iref_ua*1u}
-riref vdd  iref 10meg
-
-* fuse row 1001 1101 0010 1011 (fuse 0 first)
-* Blown fuses are 10 kohm, 1 Mohm and 1 Gohm, intact ones 500 ohm and one
-* short (1 mohm). Each has a meter for its current.
-vf0  f0  g0  0
-vf1  f1  g1  0
-vf2  f2  g2  0
-vf3  f3  g3  0
-vf4  f4  g4  0
-vf5  f5  g5  0
-vf6  f6  g6  0
-vf7  f7  g7  0
-vf8  f8  g8  0
-vf9  f9  g9  0
-vf10 f10 g10 0
-vf11 f11 g11 0
-vf12 f12 g12 0
-vf13 f13 g13 0
-vf14 f14 g14 0
-vf15 f15 g15 0
-rf0  g0  0 10k
-rf1  g1  0 500
-rf2  g2  0 1m
-rf3  g3  0 1meg
-rf4  g4  0 1g
-rf5  g5  0 10k
-rf6  g6  0 500
-rf7  g7  0 10k
-rf8  g8  0 500
-rf9  g9  0 500
-rf10 g10 0 1meg
-rf11 g11 0 500
-rf12 g12 0 10k
-rf13 g13 0 500
-rf14 g14 0 1g
-rf15 g15 0 10k
-
-xdut vdd 0 sub vnw iref f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 dis ben ts1 ts2 ts5 lclk q qb efuse_analog
+.include rig.spice
 
 * clock and pins, 100 ps edges
 vclk pclk 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
@@ -63,34 +13,10 @@ ainputs [pclk pen ptm1 ptm0 q] [clk_d en_d tm1_d tm0_d q_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 asequencer [clk_d en_d tm1_d tm0_d q_d]
 + [s15_d s14_d s13_d s12_d s11_d s10_d s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
-+  dis_d ben_d ts1_d ts2_d ts5_d lclk_d dout_d done_d] sequencer
++  dis_d disr_d ben_d ts1_d ts2_d ts5_d lclk_d dout_d done_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/efuse_seq.vvp"] delay=100p
 aoutputs [s15_d s14_d s13_d s12_d s11_d s10_d s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
-+  dis_d ben_d ts1_d ts2_d ts5_d lclk_d dout_d done_d]
++  dis_d disr_d ben_d ts1_d ts2_d ts5_d lclk_d dout_d done_d]
 + [ps15 ps14 ps13 ps12 ps11 ps10 ps9 ps8 ps7 ps6 ps5 ps4 ps3 ps2 ps1 ps0
-+  pdis pben pts1 pts2 pts5 plclk dout done] output_bridge
++  pdis pdisr pben pts1 pts2 pts5 plclk dout done] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-
-* standard-cell drivers into the analog pins
-xb_s0   s0   ps0   vdig 0 sg13g2_buf_1
-xb_s1   s1   ps1   vdig 0 sg13g2_buf_1
-xb_s2   s2   ps2   vdig 0 sg13g2_buf_1
-xb_s3   s3   ps3   vdig 0 sg13g2_buf_1
-xb_s4   s4   ps4   vdig 0 sg13g2_buf_1
-xb_s5   s5   ps5   vdig 0 sg13g2_buf_1
-xb_s6   s6   ps6   vdig 0 sg13g2_buf_1
-xb_s7   s7   ps7   vdig 0 sg13g2_buf_1
-xb_s8   s8   ps8   vdig 0 sg13g2_buf_1
-xb_s9   s9   ps9   vdig 0 sg13g2_buf_1
-xb_s10  s10  ps10  vdig 0 sg13g2_buf_1
-xb_s11  s11  ps11  vdig 0 sg13g2_buf_1
-xb_s12  s12  ps12  vdig 0 sg13g2_buf_1
-xb_s13  s13  ps13  vdig 0 sg13g2_buf_1
-xb_s14  s14  ps14  vdig 0 sg13g2_buf_1
-xb_s15  s15  ps15  vdig 0 sg13g2_buf_1
-xb_dis  dis  pdis  vdig 0 sg13g2_buf_1
-xb_ben  ben  pben  vdig 0 sg13g2_buf_1
-xb_ts1  ts1  pts1  vdig 0 sg13g2_buf_1
-xb_ts2  ts2  pts2  vdig 0 sg13g2_buf_1
-xb_ts5  ts5  pts5  vdig 0 sg13g2_buf_1
-xb_lclk lclk plclk vdig 0 sg13g2_buf_1

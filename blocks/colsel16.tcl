@@ -26,7 +26,7 @@ proc driver {index input middle gate second_n second_p {comments {}}} {
     return $lines
 }
 
-set ports "VDD VSS SUB VNW BL"
+set ports "VDD VSS SUB VNW BL BLS"
 for {set i 0} {$i < 16} {incr i} { append ports " F$i" }
 for {set i 0} {$i < 16} {incr i} { append ports " S$i" }
 append ports " DIS"
@@ -49,14 +49,23 @@ for {set i 0} {$i < 16} {incr i} {
         set wire_comment ""
     }
     puts [join [driver $i S$i SB$i G$i 1.8u 0.5u $comments] \n]
-    puts "cwire_g$i G$i VSS 10f$wire_comment"
+    puts "cwire_g$i G$i SUB 10f$wire_comment"
     puts [device xsw$i BL G$i F$i SUB sg13_lv_nmos 6u 0.13u 3 $switch_comment]
 }
 
 # discharge switch
 puts "* discharge switch, same driver with a lighter load"
 puts [join [driver dis DIS DISB GDIS 2.2u 0.8u {{} {L=0.8u for the lighter load} {L=2.2u for the lighter load}}] \n]
-puts "cwire_gdis GDIS VSS 10f"
+puts "* The DIS driver's wire loads are those of its copy drawn in the core's"
+puts "* ladder, so that BL and FORCE are released on the same edge."
+puts "cwire_disb DISB SUB 8f"
+puts "cwire_gdis GDIS SUB 5f"
 puts [device xdis BL GDIS VSS SUB sg13_lv_nmos 2u 0.13u 1 "BL < 20 mV at 15 uA"]
-puts "cwire_bl BL VSS 150f ; BL route estimate"
+puts "cwire_bl BL SUB 150f ; BL estimate, to SUB like every wire load"
+
+# Kelvin sense of BL
+puts "* BL sensed here, at the switches' common drain, on a wire that carries no"
+puts "* current: a copy of a ladder sense gate, always on"
+puts [device xkn BL VDD BLS SUB sg13_lv_nmos 1u 0.13u]
+puts [device xkp BL VSS BLS VNW sg13_lv_pmos 1u 0.13u]
 puts ".ends"

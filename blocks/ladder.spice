@@ -1,7 +1,7 @@
 * ------------------------------------------------------------
 * ladder.spice   rppd reference ladder with tap gates
 * ------------------------------------------------------------
-.subckt ladder VDD VSS SUB VNW FORCE SENSE BL BLS BEN TS1 TS2 TS5
+.subckt ladder VDD VSS SUB VNW FORCE SENSE BEN DIS TS1 TS2 TS5
 
 * tap select complements
 xm_i1n ts1b TS1 VSS SUB sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -18,6 +18,16 @@ xm_ibp benb BEN VDD VNW sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u p
 * FORCE and SENSE held low with BEN low, so that neither floats
 xm_fo FORCE benb VSS SUB sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_so SENSE benb VSS SUB sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* discharge replica
+* A copy of the column select's DIS driver and switch holds FORCE, and through
+* the tap gates the dummy drain and SENSE, at VSS while DIS is high, so that
+* both inputs start each read from VSS and settle alike.
+xm_da disb  DIS  VDD VNW sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_db disb  DIS  VSS SUB sg13_lv_nmos w=0.15u l=1u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_dc gdis  disb VDD VNW sg13_lv_pmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_dd gdis  disb VSS SUB sg13_lv_nmos w=0.15u l=2.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_ds FORCE gdis VSS SUB sg13_lv_nmos w=2u    l=0.13u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; as the column select's DIS switch
 
 * force gates
 * They carry the 15 uA reference current but sit outside the sensed path,
@@ -43,10 +53,6 @@ xm_s2n d2 TS2  SENSE SUB sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 xm_s2p d2 ts2b SENSE VNW sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_s5n d5 TS5  SENSE SUB sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_s5p d5 ts5b SENSE VNW sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* BL copy of a sense gate, always on
-xm_bn BL VDD BLS SUB sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_bp BL VSS BLS VNW sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * replica of BL's 17 switch drains
 * Off devices of column-switch size put the same junction and overlap load on
@@ -76,7 +82,10 @@ xr_5a tap5 n5b  SUB rppd w=2u l=7.5u
 xr_5b n5b  n5c  SUB rppd w=2u l=7.5u
 xr_5c n5c  tap2 SUB rppd w=2u l=7.5u
 
-* wire loads
-cwire_sense SENSE SUB 60f  ; SENSE route to the preamp
-cwire_bls   BLS   SUB 60f  ; BLS route to the preamp
+
+* BL's wire load, matched
+* The column select's BL carries about 180 fF of wire to SUB. The same on
+* FORCE lets both inputs settle alike (5k tap: +5.0 % flip bias without it,
+* +0.9 % with it, tt).
+xcmatch FORCE SUB cap_cmim w=11u l=11u ; 1.5 fF/um2
 .ends ladder

@@ -49,3 +49,30 @@ S2   high     the offset bench drives internal preamp inputs, so on the   offset
 S3   medium   disturbance at the 2k tap only; a mode 10 read of an       every tap, with 500 ohm, 10 kohm and tap-valued fuses            disturb
               intact fuse sees 2.5 mV of input mismatch
 ==== ======== =========================================================== ================================================================ ==============================
+
+Review of the first cut
+-----------------------
+
+The first whole read path (schematic, sequencer in the loop) was reviewed by
+reading its netlists and benches and by simulating its latch clock edges and
+disturbance paths one corner at a time with 10 ps steps. The table lists what
+was found.
+
+==== ======== =========================================================== ================================================================ ==============================
+id   severity failing case                                                fix                                                              covered by
+==== ======== =========================================================== ================================================================ ==============================
+R13  high     latch clock edges reach the fuse: +24.6 uA after LCLK       latch reset only once the column is deselected (four cycles a    read.ifuse_pk_ua, every corner
+              rises, -41.9 uA after it falls, 0 ohm fuse, ff_hot          fuse); 10 kohm rppd between each preamp input and its gate
+R14  high     disturbance 1.94 mV at ff_hot, mostly through the mirror's  rppd degeneration of the mirror's PMOS outputs; the burst stays   disturb, every corner; rbb
+              wells and the input pair's well                             at every tie
+R15  high     5k tap settles unlike BL: +9 to +13 % flip bias             reference side discharged like BL (DISR), BL's wire load matched  flip rows, nominal error per tap
+                                                                          by a MIM on FORCE
+R16  medium   flip, latency and disturb benches time LCLK apart from the  one timing include written from the sequencer; latency from     latch_time; test-generated
+              sequencer; latency timed after the select drivers           the select edge at the column select's input
+R17  high     the offset search cannot fail: a stuck latch reads sigma 0  both window ends checked first, a failing figure otherwise        offset_window, planted fault
+R18  high     BL sensed at the core: the route's resistance adds to the   BLS taken at the column select's common drain through an         flip_1k
+              fuse, -1.1 points of flip_1k a 10 ohm                       always-on gate; routes as estimated R and C
+R19  medium   BL's wire load to VSS, SENSE's and BLS's to SUB             every wire load to SUB                                           disturb
+R20  medium   flip decisions at 100 ps read 0.6 to 1.3 points low         10 ps reference runs at each corner against the bench's step     flip rows; note flip-step-size
+R21  medium   benches probe unlabelled inner nets and repeat the rig      SENSE, FORCE, OUTP, OUTN labelled in the layout; one rig include every bench on the extracted core
+==== ======== =========================================================== ================================================================ ==============================

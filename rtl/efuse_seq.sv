@@ -10,6 +10,7 @@ module efuse_seq (
     input  logic        q,
     output logic [15:0] s,
     output logic        dis,
+    output logic        disr,
     output logic        ben,
     output logic        ts1,
     output logic        ts2,
@@ -64,8 +65,8 @@ module efuse_seq (
                 if (count == 4'd15) state_next = CHECK_LOW;
             end
             CHECK_LOW, CHECK_HIGH, FUSE: begin
-                phase_next = (phase == 2'd2) ? 2'd0 : phase + 2'd1;
-                if (phase == 2'd2) begin
+                phase_next = phase + 2'd1;
+                if (phase == 2'd3) begin
                     if (state == CHECK_LOW)  state_next = CHECK_HIGH;
                     if (state == CHECK_HIGH) state_next = FUSE;
                     if (state == FUSE) begin
@@ -103,42 +104,54 @@ module efuse_seq (
     // two ever changes at a given edge, which keeps the gate hazard-free.
     logic [15:0] select_rise;
     logic        discharge_rise;
+    logic        reference_rise;
     logic        latch_rise;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             select_rise    <= 16'd0;
             discharge_rise <= 1'b1;
+            reference_rise <= 1'b1;
             latch_rise     <= 1'b0;
         end else begin
             for (int i = 0; i < 16; i++)
-                select_rise[i] <= (state_next == FUSE) && (count_next == i) && (phase_next != 2'd2);
+                select_rise[i] <= (state_next == FUSE) && (count_next == i) && !phase_next[1];
             discharge_rise <= !(((state_next == CHECK_HIGH) || (state_next == FUSE)) &&
-                                (phase_next != 2'd2));
-            latch_rise     <= reading_next && (phase_next == 2'd1);
+                                !phase_next[1]);
+            reference_rise <= !(reading_next && !phase_next[1]);
+            latch_rise     <= reading_next && ((phase_next == 2'd1) || (phase_next == 2'd2));
         end
 
     // falling-edge copies
     logic [15:0] select_fall;
     logic        discharge_fall;
+    logic        reference_fall;
     logic        latch_fall;
 
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
             select_fall    <= 16'd0;
             discharge_fall <= 1'b1;
+            reference_fall <= 1'b1;
             latch_fall     <= 1'b0;
         end else begin
             select_fall    <= select_rise;
             discharge_fall <= discharge_rise;
+            reference_fall <= reference_rise;
             latch_fall     <= latch_rise;
         end
 
     assign s    = select_rise | select_fall;
     assign dis  = discharge_rise | discharge_fall;
 
-    // The latch clock falls 50 ns after the select edge, once DIS holds BL:
-    // the latch's reset kick then flows into DIS rather than the fuse.
+    // The reference side is discharged in every read, the first check read
+    // too, where DIS holds BL at VSS throughout: SENSE must then stand at the
+    // tap for that read to give 0.
+    assign disr = reference_rise | reference_fall;
+
+    // The latch clock falls 70 ns after the select edge, once the column is
+    // deselected and DIS holds BL: the latch's reset kick then flows into DIS
+    // and never reaches a fuse.
     assign lclk = latch_fall;
 
     // bias, tap select, capture and shift-out

@@ -7,10 +7,11 @@ module seq_tb;
 
     localparam int      STDOUT      = 32'h8000_0001;
     localparam realtime PERIOD      = 20.0;
+    localparam int      READ_CYCLES = 4;
     localparam realtime READ_START  = 16 * PERIOD;
-    localparam realtime FUSE_START  = 22 * PERIOD;
-    localparam realtime SHIFT_START = 70 * PERIOD;
-    localparam realtime DONE_START  = 86 * PERIOD;
+    localparam realtime FUSE_START  = READ_START + 2 * READ_CYCLES * PERIOD;
+    localparam realtime SHIFT_START = FUSE_START + 16 * READ_CYCLES * PERIOD;
+    localparam realtime DONE_START  = SHIFT_START + 16 * PERIOD;
 
     typedef enum int { HEALTHY, STUCK_LOW, STUCK_HIGH } fault_type;
 
@@ -19,7 +20,7 @@ module seq_tb;
     logic [1:0]  tm;
     logic        q;
     logic [15:0] s;
-    logic        dis, ben, ts1, ts2, ts5, lclk, dout, done;
+    logic        dis, disr, ben, ts1, ts2, ts5, lclk, dout, done;
 
     efuse_seq dut (.*);
 
@@ -106,19 +107,20 @@ module seq_tb;
     realtime done_rise;
     always @(posedge done) done_rise = $realtime;
 
-    always @(s, dis, ben, ts1, ts2, ts5, lclk, dout, done)
+    always @(s, dis, disr, ben, ts1, ts2, ts5, lclk, dout, done)
         if (en && $realtime != last_edge) off_edge_changes++;
 
     // expected outputs, tau from the first edge after the synchroniser
     typedef struct packed {
         logic [15:0] s;
-        logic        dis, ben, ts1, ts2, ts5, lclk, dout, done;
+        logic        dis, disr, ben, ts1, ts2, ts5, lclk, dout, done;
     } outputs_type;
 
     function automatic outputs_type reset_values();
         outputs_type o;
         o     = '0;
-        o.dis = 1'b1;
+        o.dis  = 1'b1;
+        o.disr = 1'b1;
         return o;
     endfunction
 
@@ -137,9 +139,10 @@ module seq_tb;
         end
         for (int k = 0; k < 18; k++) begin
             realtime t0;
-            t0 = READ_START + 3 * PERIOD * k;
-            if (tau >= t0 + 30 && tau < t0 + 50)         o.lclk = 1'b1;
+            t0 = READ_START + READ_CYCLES * PERIOD * k;
+            if (tau >= t0 + 30 && tau < t0 + 70)         o.lclk = 1'b1;
             if (k >= 1 && tau >= t0 + 10 && tau < t0 + 40) o.dis = 1'b0;
+            if (tau >= t0 + 10 && tau < t0 + 40)            o.disr = 1'b0;
             if (k >= 2 && tau >= t0 && tau < t0 + 50)    select[k - 2] = 1'b1;
         end
         o.s = select;
@@ -153,6 +156,7 @@ module seq_tb;
         outputs_type o;
         o.s    = s;
         o.dis  = dis;
+        o.disr = disr;
         o.ben  = ben;
         o.ts1  = ts1;
         o.ts2  = ts2;
@@ -168,6 +172,7 @@ module seq_tb;
         $sformat(text, "(first at %0.1f ns after the start:", tau);
         if (got.s    !== want.s)    $sformat(text, "%s s %h not %h", text, got.s, want.s);
         if (got.dis  !== want.dis)  $sformat(text, "%s dis %b", text, got.dis);
+        if (got.disr !== want.disr) $sformat(text, "%s disr %b", text, got.disr);
         if (got.ben  !== want.ben)  $sformat(text, "%s ben %b", text, got.ben);
         if (got.ts1  !== want.ts1)  $sformat(text, "%s ts1 %b", text, got.ts1);
         if (got.ts2  !== want.ts2)  $sformat(text, "%s ts2 %b", text, got.ts2);
@@ -261,33 +266,33 @@ module seq_tb;
             for (int i = 0; i < 16; i++) begin
                 realtime t0;
                 t0 = select_time[i];
-                if (t0 != start + FUSE_START + 3 * PERIOD * i) bad_rise++;
+                if (t0 != start + FUSE_START + READ_CYCLES * PERIOD * i) bad_rise++;
                 if (discharge_fall_time[i + 2] - t0 != 10) bad_dis_fall++;
                 if (latch_rise_time[i + 2]     - t0 != 30) bad_lclk_rise++;
-                if (latch_fall_time[i + 2]     - t0 != 50) bad_lclk_fall++;
+                if (latch_fall_time[i + 2]     - t0 != 70) bad_lclk_fall++;
                 if (discharge_rise_time[i + 2] - t0 != 40) bad_dis_rise++;
                 if (select_fall[i]             - t0 != 50) bad_s_fall++;
-                if (i < 15 && select_time[i + 1] - t0 != 60) bad_next++;
+                if (i < 15 && select_time[i + 1] - t0 != READ_CYCLES * PERIOD) bad_next++;
             end
-            check(bad_rise == 0,      {name, ": select edges at rising clock edges, 3 cycles apart"});
+            check(bad_rise == 0,      {name, ": select edges at rising clock edges, a read apart"});
             check(bad_dis_fall == 0,  {name, ": dis falls 10 ns after the select edge"});
             check(bad_lclk_rise == 0, {name, ": lclk rises 30 ns after the select edge"});
-            check(bad_lclk_fall == 0, {name, ": lclk falls 50 ns after the select edge"});
+            check(bad_lclk_fall == 0, {name, ": lclk falls 70 ns after the select edge, once deselected"});
             check(bad_dis_rise == 0,  {name, ": dis rises 40 ns after the select edge"});
             check(bad_s_fall == 0,    {name, ": select falls 50 ns after the select edge"});
-            check(bad_next == 0,      {name, ": next select 60 ns after the select edge"});
+            check(bad_next == 0,      {name, ": next select one read after the select edge"});
 
             // check reads: lclk at 30 ns, dis held high in the first
             check(latch_rise_time[0] == start + READ_START + 30 &&
-                  latch_rise_time[1] == start + READ_START + 90,
+                  latch_rise_time[1] == start + READ_START + READ_CYCLES * PERIOD + 30,
                   {name, ": check read latch clocks at 30 ns"});
-            check(discharge_fall_time[0] < 0 && discharge_fall_time[1] == start + READ_START + 70,
+            check(discharge_fall_time[0] < 0 && discharge_fall_time[1] == start + READ_START + READ_CYCLES * PERIOD + 10,
                   {name, ": dis high through the first check read only"});
         end
 
-        // done and its time: 88 cycles after the first edge that sees en
-        if (pass) check(done_rise == start - 2 * PERIOD + 88 * PERIOD,
-                        {name, ": done rises 88 cycles after the first edge that sees en"});
+        // done and its time: two cycles after the shift-out
+        if (pass) check(done_rise == start + DONE_START,
+                        {name, ": done rises at the end of the shift-out"});
         else      check(done_rise < 0, {name, ": done stays low after a failed check read"});
 
         // second read follows after en low
@@ -332,10 +337,10 @@ module seq_tb;
 
         // aborts, each followed by a full read
         read("abort at fuse 7 with dis low", 2'b10, 16'hBEEF, HEALTHY,
-             FUSE_START + 7 * 3 * PERIOD + 15);
+             FUSE_START + 7 * READ_CYCLES * PERIOD + 15);
         read("read after abort", 2'b10, 16'h4321, HEALTHY);
         read("abort with lclk high", 2'b01, 16'hFFFF, HEALTHY,
-             FUSE_START + 11 * 3 * PERIOD + 33);
+             FUSE_START + 11 * READ_CYCLES * PERIOD + 33);
         read("abort in shift-out", 2'b00, 16'h00FF, HEALTHY, SHIFT_START + 7 * PERIOD + 5);
         read("abort in settling", 2'b00, 16'h00FF, HEALTHY, 5 * PERIOD + 5);
         read("abort after done", 2'b11, 16'h8001, HEALTHY, DONE_START + 2 * PERIOD + 5);

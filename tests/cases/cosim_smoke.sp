@@ -16,12 +16,12 @@ ainputs [clk en tm1 tm0 q] [clk_logic en_logic tm1_logic tm0_logic q_logic] inpu
 * sequencer
 * ivlng maps the input vector onto the module's inputs and the output vector
 * onto its outputs in declaration order, each bus most significant bit first:
-* inputs clk en tm[1] tm[0] q, outputs s[15] .. s[0] dis ben ts1 ts2 ts5 lclk dout done.
+* inputs clk en tm[1] tm[0] q, outputs s[15] .. s[0] dis disr ben ts1 ts2 ts5 lclk dout done.
 * The output delay defaults to 1 ns; 100 ps matches the bridges.
 asequencer [clk_logic en_logic tm1_logic tm0_logic q_logic]
 + [s15_logic s14_logic s13_logic s12_logic s11_logic s10_logic s9_logic s8_logic
 +  s7_logic s6_logic s5_logic s4_logic s3_logic s2_logic s1_logic s0_logic
-+  dis_logic ben_logic ts1_logic ts2_logic ts5_logic lclk_logic dout_logic done_logic]
++  dis_logic disr_logic ben_logic ts1_logic ts2_logic ts5_logic lclk_logic dout_logic done_logic]
 + sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["build/efuse_seq.vvp"] delay=100p
 
@@ -33,7 +33,7 @@ aoutputs [s15_logic s0_logic dis_logic ben_logic ts1_logic ts2_logic ts5_logic
 * select 0 and done
 .options noinit
 .save v(ben) v(s0) v(lclk) v(done)
-.tran 100p 2u
+.tran 100p 2.4u
 .meas tran ben_rise    when v(ben)=0.6  rise=1
 .meas tran select_rise when v(s0)=0.6   rise=1
 .meas tran select_fall when v(s0)=0.6   fall=1

@@ -1,0 +1,28 @@
+* ------------------------------------------------------------
+* sequence.spice   sequencer timing as sources, from t_first
+* ------------------------------------------------------------
+* Reads of F0, F1 and F2 one after the other, the first select edge at
+* t_first, with 100 ps edges like the sequencer's bridges. A bench sets
+* t_first and the tap selects.
+vben  pben  0 {vdd}
+vdis  pdis  0 pulse({vdd} 0 {t_first+t_dis_fall} 100p 100p {t_dis_rise-t_dis_fall-100p} {t_read})
+vdisr pdisr 0 pulse({vdd} 0 {t_first+t_dis_fall} 100p 100p {t_dis_rise-t_dis_fall-100p} {t_read})
+vlclk plclk 0 pulse(0 {vdd} {t_first+t_lclk_rise} 100p 100p {t_lclk_fall-t_lclk_rise-100p} {t_read})
+vs0   ps0   0 pulse(0 {vdd} {t_first} 100p 100p {t_sel_fall-100p} 1)
+vs1   ps1   0 pulse(0 {vdd} {t_first+t_read} 100p 100p {t_sel_fall-100p} 1)
+vs2   ps2   0 pulse(0 {vdd} {t_first+2*t_read} 100p 100p {t_sel_fall-100p} 1)
+
+* columns not read
+vs3  ps3  0 0
+vs4  ps4  0 0
+vs5  ps5  0 0
+vs6  ps6  0 0
+vs7  ps7  0 0
+vs8  ps8  0 0
+vs9  ps9  0 0
+vs10 ps10 0 0
+vs11 ps11 0 0
+vs12 ps12 0 0
+vs13 ps13 0 0
+vs14 ps14 0 0
+vs15 ps15 0 0

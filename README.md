@@ -3,35 +3,47 @@
 Pegmar reads the repair and ID fuse bank of a processor on IHP SG13G2
 (sg13_lv devices, 1.08 to 1.32 V, 0 to 105 C). For each fuse of a 16-fuse row it
 decides intact (0) or blown (1), and it gives the production tester two
-margin-read modes. A cascoded PMOS mirror forces 15 uA into the selected fuse
-and into an rppd reference ladder. A PMOS-input preamplifier compares the two,
-and a StrongARM latch decides 30 ns after each select edge. The input pair of
-the preamplifier sits in its own n-well held at reverse body bias, which lowers
-gmb/gm so that less substrate and well noise reaches the decision. In this
-first cut the benefit does not show yet (rbb_benefit below). The row's bits
-shift out serially, fuse 0 first, followed by a done flag.
+margin-read modes. A PMOS mirror with rppd source degeneration forces 15 uA
+into the selected fuse and into an rppd reference ladder. A PMOS-input
+preamplifier compares the two, and a StrongARM latch decides 30 ns after each
+select edge. The input pair of the preamplifier sits in its own n-well held at
+reverse body bias, which lowers gmb/gm so that less substrate and well noise
+reaches the decision. The row's bits shift out serially, fuse 0 first,
+followed by a done flag. The core (mirror, ladder, preamplifier, latch) is
+drawn by one KLayout script and is simulated from its extracted layout; the
+column select is still a schematic.
 
 ## 1. Block diagram
 
 ```
- IREF 10 uA ──► efuse_core ───────────────────────────────────────────────┐
-               mirror ─ IOF 15 uA ────────────────────► BL ─┐             │
-                      ─ IOR 15 uA ─► ladder: force gate ─► dummy switch ─► tap 1k/2k/5k (rppd)
-                                             sense gate ─► SENSE          │
-               ladder: BL ─► always-on gate ─► BLS                        │
-               preamp (pair in own well NWIN = VNW): BLS against SENSE    │
-               latch (StrongARM, NOR SR) ─► Q ────────────────────────────┼─► efuse_seq
- colsel16: BL ─► 16 NMOS switches ─► F0..F15 (fuses to VSS); DIS ─► VSS   │
- CLK, EN, TM1:0 ─► efuse_seq (SystemVerilog) ─► S15:0, DIS, BEN, TS1/2/5, LCLK; DOUT, DONE
+ IREF 10 uA ──► efuse_core (drawn) ──────────────────────────────────────────┐
+               mirror ─ IOF 15 uA ─────────────────────► BL ─┐                 │
+                      ─ IOR 15 uA ─► FORCE ─► force gate ─► dummy switch ─► tap 1k/2k/5k (rppd)
+                                     FORCE ◄─ discharge replica (DISR), MIM load as BL's
+                                                   sense gate ─► SENSE        │
+               preamp (pair in own well NWIN = VNW): 10 kohm to each gate     │
+                      INP = BLS, INN = SENSE                                  │
+               latch (StrongARM, NOR SR) ─► Q ────────────────────────────────┼─► efuse_seq
+ colsel16: BL ─► 16 NMOS switches ─► F0..F15 (fuses to VSS); DIS ─► VSS       │
+           BL ─► always-on gate ─► BLS (Kelvin sense at the common drain)     │
+ CLK, EN, TM1:0 ─► efuse_seq (SystemVerilog) ─► S15:0, DIS, DISR, BEN, TS1/2/5, LCLK; DOUT, DONE
 ```
 
 Q is 1 when V(BLS) is above V(SENSE), that is when the fuse is above the tap.
+The table gives the modes.
 
-| mode (TM1 TM0) | tap     | use                                   |
-|----------------|---------|---------------------------------------|
-| 00 (and 11)    | 2 kohm  | normal read                           |
+| mode (TM1 TM0) | tap     | use                                    |
+|----------------|---------|----------------------------------------|
+| 00 (and 11)    | 2 kohm  | normal read                            |
 | 01             | 1 kohm  | margin read: every intact fuse reads 0 |
 | 10             | 5 kohm  | margin read: every blown fuse reads 1  |
+
+A fuse takes four clock cycles (80 ns at 50 MHz). The select edge is at 0,
+DIS and DISR fall at 10 ns, LCLK rises at 30 ns, the bit is captured at 40 ns
+when DIS and DISR rise, the column is deselected at 50 ns and the latch is
+reset at 70 ns, once DIS holds BL. benches/timing.spice holds these edges; it
+is written from the sequencer by tests/seq_timing.sv, and every bench that does
+not run the sequencer itself takes its edges from it.
 
 ## 2. Results
 

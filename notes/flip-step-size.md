@@ -1,12 +1,17 @@
 # Flip bench step size
 
 **Seen.** The nominal flip bench at tt gave 1k: +0.88 %, 2k: +1.86 %,
-5k: +10.6 % with 20 ps steps and -0.10 %, +1.27 %, +9.28 % with 100 ps steps.
+5k: +10.6 % with 20 ps steps and -0.10 %, +1.27 %, +9.28 % with 100 ps steps
+(first cut, one transient for all three taps).
 
 **Cause.** The decision 30 ns after the select edge depends on the preamp's
-state at the latch clock, which the step size moves by a few LSB of the
+state at the latch clock, which the step size moved by a few LSB of the
 bisection (0.2 % of the tap at 8 steps).
 
-**Fix.** None yet. The CI bench uses 100 ps steps to fit the 40-sample runs at
-three corners in the time budget (63 s a sample at 100 ps, about four times
-that at 20 ps). A reference run at 10 ps steps for each tap is still to be made.
+**Fix.** The flip bench now reads one tap a transient from the settled bias,
+and ngspice's error control picks the step under a 1 ns maximum. Against a
+run with every step held at 10 ps, at tt, the flips agreed to the bisection's
+LSB: schematic -1.86 %, -0.29 %, +0.88 % with both 10 ps and 100 ps steps,
+and the extracted core of that day +21.19 %, +10.25 %, +2.25 % with 10 ps,
+100 ps and a 1 ns maximum (scratch runs of the flip deck). No 10 ps run was
+made at ss_cold or ff_hot.

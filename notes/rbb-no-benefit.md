@@ -18,3 +18,8 @@ tied well escapes.
 **Fix.** None yet; the row gates nothing. Matching the input networks better
 (replica load on BLS as well as on SENSE) would expose the gmb path that the
 reverse bias is meant to weaken.
+
+**Later.** With the mirror's outputs degenerated, the input resistors and the
+half-size input pair, the rbb bench gave +0.66 dB at tt (schematic,
+`signoff sim signoff/efuse.toml rbb --corner tt`): the reverse-biased well now
+helps a little, still short of the stretch row's 3 dB.
