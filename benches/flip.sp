@@ -65,7 +65,7 @@ while tap lt 3
   while step lt 8
     let const.mid = (low+high)/2
     alter rf0 = $&mid
-    tran 100p 40n 0 1n
+    tran 100p 40n 0 200p
     meas tran qread find v(q) at=39n
     if qread gt rail/2
       let const.high = mid

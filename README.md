@@ -94,8 +94,9 @@ The project needs these tools, all present on the build machine:
 |------|-----|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, SIGNOFF OPEN means every failure is on signoff/pending |
 | ngspice 45 with d_cosim (ivlng) | every bench |
-| Icarus Verilog 13 | the sequencer in the read bench, and its directed test |
-| IHP SG13G2 under PDK_ROOT | device models and standard cells |
+| Icarus Verilog 13 | the sequencer in the read bench, its directed test and the timing include's generator |
+| KLayout 0.30 with IHP's PCells | the core's layout script |
+| IHP SG13G2 under PDK_ROOT | device models, PCells and standard cells |
 
 ## 4. Commands
 
@@ -105,26 +106,31 @@ of each mode:
     make read
 
 It exits non-zero while a row of the read bench is missed, after printing the
-bits.
+bits. `make layout` writes the core's GDS to build/gds/efuse_core.gds.
 
-The tests (the sequencer's directed test in Icarus, and a check that the
-generated column-select netlist equals its generator's output) run with:
+The tests (the sequencer's directed test in Icarus, and checks that the
+generated column-select netlist and timing include equal their generators'
+output) run with:
 
     make test
 
-Continuous integration runs `.ci/run`, which builds everything, runs
-`make test`, runs `signoff run` on every configuration in signoff/ and prints
-signoff/pending.
+Continuous integration runs `.ci/run`, which builds everything (the
+sequencer and the layout), runs `make test`, runs `signoff run` on every
+configuration in signoff/ and prints signoff/pending.
 
 ## 5. Files
+
+The table lists the project's folders.
 
 | path | contents |
 |------|----------|
 | blocks/ | one SPICE subcircuit a block: mirror, colsel16 (written by colsel16.tcl), ladder, preamp, latch, and the levels efuse_core and efuse_analog |
+| layout/efuse_core.py | KLayout script drawing the core, one function a block |
 | rtl/efuse_seq.sv | read sequencer and shift register |
-| benches/ | ngspice benches, one a figure group |
-| signoff/ | efuse.toml (kind models), the locked limits, and pending |
-| tests/ | the sequencer's directed test and the d_cosim smoke deck |
-| doc/design_review.rst | faults found in the plan by review, and their fixes |
-| docs/review.md | the state of each review finding in the circuits |
+| benches/ | ngspice benches, one a figure group; rig.spice (fuses, meters, drivers), sequence.spice and timing.spice (written by tests/seq_timing.sv) shared by them |
+| signoff/ | efuse.toml (kind models, the read path with the extracted core), core.toml (kind analog, the drawn core), the locked limits, and pending |
+| tests/ | the sequencer's directed test, the timing generator, the d_cosim smoke deck and the planted faults |
+| doc/design_review.rst | faults found in the plan and the first cut by review, and their fixes |
+| doc/review.md | the state of each review finding in the circuits |
+| doc/efuse_core_layout.png | the core's layout, drawn by the layout script |
 | notes/ | design failures met, each with cause and fix |
