@@ -47,44 +47,74 @@ not run the sequencer itself takes its edges from it.
 
 ## 2. Results
 
-Every figure below comes from the schematic, since no layout is drawn yet,
-and was made by one run of `signoff run signoff/efuse.toml` on 2026-12-24
-(42 minutes on 7 cores). The clean-clone run of `.ci/run` the same day gave
-the same figures, with the sign-off part taking 31 minutes on 8 cores. The
-corners are tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
-105 C). Flip and offset rows are over 40 fixed-seed mismatch samples a corner.
-The worst corner is given.
+Every figure below was made by the clean-clone run of `.ci/run` on 2026-12-25
+(commit 21a67a2, `signoff run` on signoff/core.toml and signoff/efuse.toml),
+unless the row says otherwise. The whole run took 39 minutes on 8 cores and
+295 CPU-minutes, above the 180 CPU-minutes that a 2-core machine can give CI;
+the flip and offset rows' 240 mismatch runs are most of it. The corners are tt
+(1.2 V, 25 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 105 C). Flip and
+offset rows are over 40 fixed-seed mismatch samples a corner, and the worst
+corner is given.
 
-| row | limit | figure | worst corner | state |
-|-----|-------|--------|--------------|-------|
-| read_typ: wrong bits, modes 00, 01, 10 | 0 | 0 | tt | met |
-| read_all: wrong bits, every corner | 0 | 0 | all | met |
-| fuse_current_peak | 20 uA | 44.7 uA (tt 26.2, ss_cold 18.6) | ff_hot | missed, pending |
-| supply_current, analog blocks | 250 uA | 88.9 uA | tt | met |
-| flip_1k, 3 sigma about the mean | +-20 % | -11.6 % | ff_hot | met |
-| flip_2k, 3 sigma about the mean | +-20 % | +5.2 % | ss_cold | met |
-| flip_5k, 3 sigma about the mean | +-20 % | +15.0 % | ss_cold | met |
-| offset_sigma | 0.7 mV | 0.43 mV | ff_hot | met |
-| latch_time, 10 kohm fuse | 40 ns | 32.9 ns | ss_cold | met |
-| disturbance | 1 mV | 1.94 mV (tt 1.74, ss_cold 1.52) | ff_hot | missed, pending |
-| enable_low_leak | 50 nA | 0.0004 nA | ff_hot | met |
-| rbb_benefit (stretch) | 3 dB | -1.0 dB | tt | missed, gates nothing |
-| noiref: DONE with no IREF (own row) | 0 | 0 | all | met |
-| preamp_gain (own row) | 3.3 | 3.87 | ff_hot | met |
-| preamp_headroom, pair VSD (own row) | 0.13 V | 0.226 V | ff_hot | met |
-| preamp noise, input-referred rms (estimate from .noise) | none | 79 uV | tt | printed |
-| model_1k, model_2k, model_5k | +-5 % | not built | | pending |
-| logic_bench, logic_reset | 0 | not built as command benches | | pending |
-| flow_route, flow_setup, flow_hold | 0 | not built | | pending |
+In efuse.toml the core (mirror, ladder, preamplifier, latch) is simulated from
+its extracted layout (capacitance only), while the column select and the
+routes between them are schematic with estimated wire loads. signoff's own
+table calls these rows "on the schematic" for that reason. The preamplifier's
+own rows (gain, headroom, noise) and rbb use the block schematics.
+
+| row | limit | figure | worst corner | view | state |
+|-----|-------|--------|--------------|------|-------|
+| read_typ: wrong bits, modes 00, 01, 10 | 0 | 0 | tt | extracted core | met |
+| read_all: wrong bits, every corner | 0 | 0 | all | extracted core | met |
+| fuse_current_peak | 20 uA | 18.30 uA (tt 17.04, ss_cold 15.81) | ff_hot | extracted core | met |
+| supply_current, analog blocks only | 250 uA | 92.7 uA | tt | extracted core | met |
+| flip_1k, 3 sigma about the mean | +-20 % | -29.1 % (ff_hot -20.6, tt -15.6) | ss_cold | extracted core | missed, pending |
+| flip_2k, 3 sigma about the mean | +-20 % | -14.6 % | ss_cold | extracted core | met |
+| flip_5k, 3 sigma about the mean | +-20 % | -10.1 % | ss_cold | extracted core | met |
+| offset_sigma | 0.7 mV | 1.18 mV (ff_hot 0.78, tt 0.63) | ss_cold | extracted core | missed, pending |
+| latch_time, 10 kohm fuse, from the select edge at the column select | 40 ns | 34.7 ns | ss_cold | extracted core | met |
+| disturbance | 1 mV | 1.14 mV (tt 0.94, ss_cold 0.87) | ff_hot | extracted core | missed, pending |
+| enable_low_leak | 50 nA | 0.0006 nA | ff_hot | extracted core | met |
+| core_read: wrong decisions of the core alone | 0 | 0 | all | extracted core | met |
+| core DRC, LVS, extraction | clean | clean, LVS match, 16274 um2 | | layout | met |
+| rbb_benefit (stretch) | 3 dB | +0.66 dB | tt | schematic | missed, gates nothing |
+| offset_window: nominal offset inside the checked window (own row) | +-5 mV | -1.27 mV | ss_cold | extracted core | met |
+| noiref: DONE with no IREF (own row) | 0 | 0 | all | extracted core | met |
+| preamp_gain (own row) | 3.3 | 3.37 | ff_hot | schematic | met |
+| preamp_headroom, pair VSD (own row) | 0.13 V | 0.255 V | ff_hot | schematic | met |
+| preamp noise, input-referred rms (estimate from .noise) | none | 141 uV | tt | schematic | printed |
+| model_1k, model_2k, model_5k | +-5 % | not built | | | pending |
+| logic_bench, logic_reset | 0 | not built as command benches | | | pending |
+| flow_route, flow_setup, flow_hold | 0 | not built | | | pending |
+
+Both planted faults were caught in that run: discharge_inverted (the column
+select's DIS switch driven from the wrong driver stage) by offset_window, and
+preamp_inputs_swapped (BLS and SENSE joined to the wrong preamplifier inputs in
+the layout) by LVS of the core.
+
+The nominal flip error (samples 0) of each tap is given below, for the
+extracted core with the bench as committed, from scratch runs of the flip
+bench (`signoff sim ... flip --samples 0`) on the same day.
+
+| corner | 1k tap | 2k tap | 5k tap |
+|--------|--------|--------|--------|
+| tt      | -1.7 % | -1.5 % | -2.2 % |
+| ss_cold | +3.0 % | -1.7 % | -4.0 % |
+| ff_hot  | -2.2 % | -1.7 % | -1.9 % |
+
+The 3 % aimed at for each is missed at ss_cold on the 5k tap. At ss_cold the
+nominal flip also depends on the step: with every step at 10 ps it read
++6.5 %, -1.7 % and -1.3 %, and with a 1 ns maximum -8.1 %, -1.7 % and -5.0 %.
+At ff_hot the 10 ps run equals the bench to 0.2 points (notes/flip-step-size.md).
 
 The supply current covers the analog blocks only. The sequencer runs in
 Icarus through d_cosim and draws nothing in the simulation. Its current will
-come from the flow's power estimate once the flow is run.
+come from the flow's gate-level netlist once the flow is run.
 
-Every open row and every part not yet built (the drawn core and its
-extraction, the model, the logic bench and flow, the planted faults, the
-datasheet) stands in signoff/pending, which CI prints. With that list the run
-ends SIGNOFF OPEN, which is not a sign-off: only SIGNOFF PASS is.
+Every open row and every part not yet built (the model, the logic bench and
+flow, two of the four planted faults, the datasheet) stands in signoff/pending,
+which CI prints. With that list the run ends SIGNOFF OPEN, which is not a
+sign-off: only SIGNOFF PASS is.
 
 ## 3. Tools
 

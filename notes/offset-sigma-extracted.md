@@ -1,9 +1,9 @@
 # Offset sigma over the limit on the extracted core
 
 **Seen.** The sign-off run in CI of 2026-12-25 (extracted core, 40 samples a
-corner) gave an offset sigma of 0.63 mV at tt, 0.71 mV at ff_hot and 1.18 mV at
+corner) gave an offset sigma of 0.63 mV at tt, 0.78 mV at ff_hot and 1.18 mV at
 ss_cold against 0.7 mV, with mean offsets of -0.5 to -0.8 mV. flip_1k follows
-it: 3 sigma about the mean reached -27 % at ss_cold and -20.6 % at ff_hot. The
+it: 3 sigma about the mean reached -29.1 % at ss_cold and -20.6 % at ff_hot. The
 first cut (schematic, full-size pair, no input resistors) gave 0.43 mV at its
 worst corner.
 
