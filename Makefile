@@ -7,10 +7,11 @@ VVP      ?= vvp
 NGSPICE  ?= ngspice
 KLAYOUT  ?= klayout
 PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
 
 BUILD    := build
 
-.PHONY: all rtl layout read test test-seq test-cosim test-generated clean
+.PHONY: all rtl layout read logic rules datasheet flow test test-datasheet test-flow test-seq test-cosim test-generated test-model test-logic test-rules clean
 
 all: rtl layout
 
@@ -36,7 +37,7 @@ read: rtl
 	exit $$status
 
 # tests
-test: test-generated test-seq
+test: test-generated test-seq test-model test-logic test-flow test-datasheet rules
 
 # generated netlists equal their generators' output
 test-generated: $(BUILD)/seq_timing.vvp | $(BUILD)
@@ -56,6 +57,55 @@ test-seq: $(BUILD)/seq_tb.vvp
 
 $(BUILD)/seq_tb.vvp: tests/seq_tb.sv rtl/efuse_seq.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s seq_tb -o $@ tests/seq_tb.sv rtl/efuse_seq.sv
+
+# real-number model: parsing helpers and known answers
+test-model: $(BUILD)/model_tb.vvp
+	tclsh tests/model/test_figures.tcl
+	$(VVP) -N $(BUILD)/model_tb.vvp
+
+$(BUILD)/model_tb.vvp: tests/model/model_tb.sv rtl/efuse_model.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s model_tb -o $@ tests/model/model_tb.sv rtl/efuse_model.sv
+
+# logic bench's summary parser
+test-logic:
+	tclsh tests/logic/summary.tcl
+
+# logic bench around the model and reset test, outside signoff
+logic:
+	tclsh benches/logic.tcl
+
+# own rule script: its tests, then the core's layout
+test-rules:
+	$(PYTHON) tests/rules/test_rules.py
+
+# The script prints its counts and fails only when it cannot measure, so
+# the target holds both counts to zero.
+rules: test-rules layout
+	$(PYTHON) layout/rules.py $(BUILD)/gds/efuse_core.gds > $(BUILD)/rules.log
+	cat $(BUILD)/rules.log
+	grep -qx 'lu_b_violations = 0' $(BUILD)/rules.log
+	grep -qx 'wide_space_violations = 0' $(BUILD)/rules.log
+
+# the sequencer through the stock flow, outside signoff; its readers' tests
+flow:
+	flow/run
+
+test-flow:
+	tclsh tests/flow/report_test.tcl
+	tclsh tests/flow/gates_test.tcl
+
+# datasheet and its plots from a sign-off run
+RUN    ?= $(BUILD)/signoff
+COMMIT ?= $(shell git rev-parse --short HEAD)
+DATE   ?= $(shell date +%Y-%m-%d)
+
+datasheet:
+	$(PYTHON) doc/plots.py --run $(RUN) --commit $(COMMIT) --date $(DATE)
+	$(PYTHON) doc/datasheet.py --run $(RUN) --commit $(COMMIT) --date $(DATE)
+
+# datasheet generator: known answers and inputs that must fail
+test-datasheet:
+	$(PYTHON) tests/datasheet/test_datasheet.py
 
 # sequencer inside ngspice
 test-cosim: rtl

@@ -4,6 +4,10 @@
 .include timing.spice
 .param t_first=2n
 
+* decision instant: Q is read half a nanosecond before the capture edge
+.csparam t_capture = {t_first+t_dis_rise-0.5n}
+.csparam t_stop    = {t_first+t_dis_rise}
+
 * rails
 vdd   vdd  0 {vdd}
 vdig  vdig 0 {vdd}
@@ -61,8 +65,8 @@ while tap lt 3
   while fuse lt 2
     let value = fuses[fuse]
     alter rf0 = $&value
-    tran 100p 40n
-    meas tran qread find v(q) at=39n
+    tran 100p $&t_stop
+    meas tran qread find v(q) at=$&t_capture
     let got = qread gt rail/2
     * the 500 ohm fuse must read 0, the 10 kohm one 1
     if got ne fuse

@@ -2,7 +2,7 @@
 * flip.sp   flip resistance of the three ladder taps
 * ------------------------------------------------------------
 .param iref_ua=10
-.param t_first=2n
+.param t_first=-10n                 ; from the discharge's release, column selected
 .include rig.spice
 .include sequence.spice
 
@@ -42,8 +42,9 @@ let const.taps[2] = v(ct5)/15u
 let const.rail = v(vdd)
 
 * one read of F0 a search step, from the settled bias
-* Bisection over 0.75 to 1.25 of the tap, 8 steps. alter keeps the circuit
-* and its mismatch draw, so every step tests the same sample.
+* Bisection over 0.6 to 1.4 of the tap, 6 steps: 1.25 % of the tap, under a
+* tenth of the spread that the rows judge. alter keeps the circuit and its
+* mismatch draw, so every step tests the same sample.
 let const.tap = 0
 while tap lt 3
   alter vts1 dc = 0
@@ -59,14 +60,14 @@ while tap lt 3
     alter vts5 dc = $&rail
   end
   let const.rtap = taps[tap]
-  let const.low = 0.75*rtap
-  let const.high = 1.25*rtap
+  let const.low = 0.6*rtap
+  let const.high = 1.4*rtap
   let const.step = 0
-  while step lt 8
+  while step lt 6
     let const.mid = (low+high)/2
     alter rf0 = $&mid
-    tran 100p 40n 0 200p
-    meas tran qread find v(q) at=39n
+    tran 100p $&t_stop 0 1n
+    meas tran qread find v(q) at=$&t_capture
     if qread gt rail/2
       let const.high = mid
     else

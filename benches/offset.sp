@@ -2,7 +2,7 @@
 * offset.sp   input-referred offset of preamplifier and latch
 * ------------------------------------------------------------
 .param iref_ua=10
-.param t_first=2n
+.param t_first=-10n                 ; from the discharge's release, column selected
 .include rig.spice
 .include sequence.spice
 
@@ -28,37 +28,37 @@ save v(q) v(vdd) v(xdut.blsc) v(xdut.xcore.sense)
 alter rf0 = 2k
 
 * centre of the search: the source at 0
-tran 50p 40n 0 1n
+tran 50p $&t_stop 0 1n
 meas tran vrail find v(vdd) at=1n
 let const.rail = vrail
-meas tran vbls find v(xdut.blsc) at=32n
-meas tran vsense find v(xdut.xcore.sense) at=32n
+meas tran vbls find v(xdut.blsc) at=$&t_latch
+meas tran vsense find v(xdut.xcore.sense) at=$&t_latch
 let centre = vsense - vbls
 let const.centre = centre
 
-* window of +-10 mV about the centre, both ends checked first
+* window of +-5 mV about the centre, both ends checked first
 * A latch that never fires, or an offset outside the window, would otherwise
 * return an edge of the window as the flip point.
-let const.low = centre - 10m
-let const.high = centre + 10m
+let const.low = centre - 5m
+let const.high = centre + 5m
 alter vf0 dc = $&low
-tran 50p 40n 0 1n
-meas tran qread find v(q) at=39n
+tran 50p $&t_stop 0 1n
+meas tran qread find v(q) at=$&t_capture
 let const.qlow = qread
 alter vf0 dc = $&high
-tran 50p 40n 0 1n
-meas tran qread find v(q) at=39n
+tran 50p $&t_stop 0 1n
+meas tran qread find v(q) at=$&t_capture
 let const.qhigh = qread
 
 if qlow lt rail/2
   if qhigh gt rail/2
-    * bisection, 9 steps: 39 uV
+    * bisection, 6 steps: 156 uV, a quarter of the sigma judged
     let const.step = 0
-    while step lt 9
+    while step lt 6
       let const.mid = (low+high)/2
       alter vf0 dc = $&mid
-      tran 50p 40n 0 1n
-      meas tran qread find v(q) at=39n
+      tran 50p $&t_stop 0 1n
+      meas tran qread find v(q) at=$&t_capture
       if qread gt rail/2
         let const.high = mid
       else

@@ -586,7 +586,7 @@ def draw_ladder():
 
 # ------------------------------------------------------------
 # preamp: input resistors | core column (NMOS, tail well, NWIN well with
-# the pair DBAABD under DABBAD) | risers | loads; ports on the left edge.
+# the pair DBAABBAABD under DABBAABBAD) | risers | loads; ports on the left edge.
 GT = 0.6        # between tail devices
 RG = 1.0        # between resistor bodies
 PS = 0.18       # rppd stripe space (PCell default)
@@ -634,7 +634,7 @@ def draw_preamp():
     xs_in = [x_in, x_in + 1.0 + RG]              # D, RIP
     xs_in += [xs_in[1] + 2.18 + RG, xs_in[1] + 2 * (2.18 + RG)]   # RIN, D
     x_ring = g5(xs_in[3] + 1.0 + 0.2 + 0.8)      # ring Activ left
-    row_w = 2 * act_w(0.54) + 4 * act_w(0.54, 6) + 5 * GI
+    row_w = 2 * act_w(0.54) + 8 * act_w(0.54, 6) + 9 * GI
     row_x0 = x_ring + 1.8
     x_ringr = g5(row_x0 + row_w + 0.8)           # ring right bar
     xr = {"OUTP": x_ringr + 1.8, "CS": x_ringr + 2.3, "OUTN": x_ringr + 2.8}     # CS between the outputs
@@ -709,7 +709,7 @@ def draw_preamp():
     place(top, pcell("ntap1", w=f"{tw:g}u", l="1u"), x_bp, y_vt)
     box(top, "NWell", x_bp - 0.6, y_tb - 0.4, x_bp + tw + 0.6, y_nw1)
 
-    # ---- NWIN well: ring and pair, DBAABD under DABBAD
+    # ---- NWIN well: ring and pair, DBAABBAABD under DABBAABBAD
     rw = g5(x_ringr + 1.0 - x_ring)
     rh = g5(y_ringt - y_ring - 1.0)
     nt_h = pcell("ntap1", w=f"{rw:g}u", l="1u")
@@ -721,7 +721,7 @@ def draw_preamp():
     box(top, "NWell", x_ring - 0.3, y_ring - 0.3, x_ring + rw + 0.3, y_ringt + 1.3)
 
     gstub = {}
-    for Y, y0, d, order, stub in ((yR1, y_p1, +1, "DBAABD", 2), (yR2, y_r2, -1, "DABBAD", 3)):
+    for Y, y0, d, order, stub in ((yR1, y_p1, +1, "DBAABBAABD", 2), (yR2, y_r2, -1, "DABBAABBAD", 3)):
         ye = y0 + FH if d > 0 else y0
         xd = row_x0
         for kind in order:

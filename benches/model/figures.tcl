@@ -1,0 +1,83 @@
+# ------------------------------------------------------------
+# figures.tcl   figure parsing and deck assembly for the model bench
+# ------------------------------------------------------------
+
+namespace eval figures {}
+
+# "name = number" lines of a log, later lines winning
+# A line that names a wanted figure but holds no number is an error, so a
+# garbled log never passes as a missing or zero figure.
+proc figures::read {path wanted} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $wanted} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "$path: $name is not a number: $value"
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    foreach name $wanted {
+        if {![dict exists $values $name]} {
+            error "$path: no figure $name"
+        }
+    }
+    return $values
+}
+
+# ".param name = value" lines of a SPICE include, SI suffixes read
+proc figures::params {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)([a-z]*)\s*$} $line -> name number suffix]} {
+            continue
+        }
+        set suffix [string tolower $suffix]
+        if {$suffix eq ""} {
+            set factor 1.0
+        } elseif {[dict exists $scale $suffix]} {
+            set factor [dict get $scale $suffix]
+        } else {
+            error "$path: unknown suffix in $line"
+        }
+        dict set values $name [expr {$number * $factor}]
+    }
+    return $values
+}
+
+# percent deviation of a value from its reference
+proc figures::percent {value reference} {
+    if {$reference == 0} {
+        error "zero reference"
+    }
+    return [expr {100.0 * ($value / $reference - 1.0)}]
+}
+
+# SPICE lines of a file without its .include lines
+proc figures::body {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set lines {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp -nocase {^\s*\.include\s} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,138 @@
+* ------------------------------------------------------------
+* path.spice   transistor flip and offset of the whole path
+* ------------------------------------------------------------
+.param iref_ua=10
+.param t_first=-10n                 ; from the discharge's release, column selected
+
+* tap selects, set per search
+vts1 pts1 0 0
+vts2 pts2 0 0
+vts5 pts5 0 0
+
+* copy of the ladder's string, for each tap's resistance at this corner
+xc_1a ct1 0   sub rppd w=2u l=7.5u
+xc_2a ct2 ct1 sub rppd w=2u l=7.5u
+xc_5a ct5 c5b sub rppd w=2u l=7.5u
+xc_5b c5b c5c sub rppd w=2u l=7.5u
+xc_5c c5c ct2 sub rppd w=2u l=7.5u
+icopy 0 ct5 15u
+
+.control
+* loop state, kept in the const plot across analyses
+let low = 0
+let high = 0
+let mid = 0
+let step = 0
+let tap = 0
+let rail = 0
+let centre = 0
+let qlow = 0
+let qhigh = 0
+let v_offset = 0
+compose flips values 0 0 0
+compose taps values 0 0 0
+save v(q) v(vdd) v(ct1) v(ct2) v(ct5) v(xdut.blsc) v(xdut.xcore.sense)
+
+* tap resistances
+op
+let const.taps[0] = v(ct1)/15u
+let const.taps[1] = v(ct2)/15u
+let const.taps[2] = v(ct5)/15u
+let const.rail = v(vdd)
+
+* flip of each tap, F0 swept
+* Bisection over 0.75 to 1.25 of the tap, 8 steps, one read of F0 a step
+* from the settled bias, as the flip bench does it.
+let const.tap = 0
+while tap lt 3
+  alter vts1 dc = 0
+  alter vts2 dc = 0
+  alter vts5 dc = 0
+  if tap eq 0
+    alter vts1 dc = $&rail
+  end
+  if tap eq 1
+    alter vts2 dc = $&rail
+  end
+  if tap eq 2
+    alter vts5 dc = $&rail
+  end
+  let const.low = 0.75*taps[tap]
+  let const.high = 1.25*taps[tap]
+  let const.step = 0
+  while step lt 8
+    let const.mid = (low+high)/2
+    alter rf0 = $&mid
+    tran 100p $&t_stop 0 200p
+    meas tran qread find v(q) at=$&t_capture
+    if qread gt rail/2
+      let const.high = mid
+    else
+      let const.low = mid
+    end
+    let const.step = step + 1
+  end
+  let const.flips[tap] = (low+high)/2
+  let const.tap = tap + 1
+end
+
+let r_tap_1k = const.taps[0]
+let r_tap_2k = const.taps[1]
+let r_tap_5k = const.taps[2]
+let flip_spice_1k = const.flips[0]
+let flip_spice_2k = const.flips[1]
+let flip_spice_5k = const.flips[2]
+print r_tap_1k r_tap_2k r_tap_5k
+print flip_spice_1k flip_spice_2k flip_spice_5k
+
+* offset at the 1k tap, F0 at the tap, its meter source swept
+* The 1k tap carries the least settling into the decision, so the figure
+* is the comparator's own offset. It is SENSE minus BLS at the flip, with
+* both read as the latch clock rises.
+alter vts2 dc = 0
+alter vts5 dc = 0
+alter vts1 dc = $&rail
+let value = const.taps[0]
+alter rf0 = $&value
+tran 100p $&t_stop 0 200p
+meas tran vbls find v(xdut.blsc) at=$&t_latch
+meas tran vsense find v(xdut.xcore.sense) at=$&t_latch
+let const.centre = vsense - vbls
+
+* window of 5 mV about the centre, both ends checked first
+let const.low = centre - 5m
+let const.high = centre + 5m
+alter vf0 dc = $&low
+tran 100p $&t_stop 0 200p
+meas tran qread find v(q) at=$&t_capture
+let const.qlow = qread
+alter vf0 dc = $&high
+tran 100p $&t_stop 0 200p
+meas tran qread find v(q) at=$&t_capture
+let const.qhigh = qread
+if qlow lt rail/2
+  if qhigh gt rail/2
+    let const.step = 0
+    while step lt 9
+      let const.mid = (low+high)/2
+      alter vf0 dc = $&mid
+      tran 100p $&t_stop 0 200p
+      meas tran qread find v(q) at=$&t_capture
+      if qread gt rail/2
+        let const.high = mid
+      else
+        let const.low = mid
+      end
+      let const.step = step + 1
+    end
+    let const.v_offset = centre - (low+high)/2
+    let v_offset_mv = 1000*const.v_offset
+    print v_offset_mv
+  else
+    echo "offset: no decision of 1 at the window's high end"
+  end
+else
+  echo "offset: no decision of 0 at the window's low end"
+end
+.endc
+.end

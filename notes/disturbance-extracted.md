@@ -21,3 +21,17 @@ The path split has not been run on the extracted core.
 **State.** The row stays on the pending list. Next steps: match SENSE's and
 BLS's capacitance to SUB in the layout, and a filtered tie for the pair's own
 well with its junction to SUB modelled.
+
+**Later, the bench's search.** The bench took the peak over eight burst
+starts 1.25 ns apart, 87 transients a corner. It now takes, at each of two
+starts 5 and 10 ns before the decision, a sine and a cosine burst (the
+source's phase) and the root of the squares of their responses, which is the
+peak over phase when the response is linear in the 10 mV burst; 33 transients
+a corner. Against eight phases 45 degrees apart at the same starts, the two
+agreed within -4 to +7 % in every case at ff_hot (the eight phases can read up
+to 8 % under the peak). On the half-size pair the new search read 1.43 mV at
+ff_hot (5k tap, 500 ohm fuse, start 5 ns before) where the old one read
+1.14 mV; the old starts sampled phase and envelope together. With the full
+pair the new search reads 1.15 mV at ff_hot, with the transient from the
+select edge or from the discharge's release alike (scratch runs of the disturb
+deck, extracted core).

@@ -31,3 +31,20 @@ does not: the 1k and 5k taps move by 3.5 and 2.7 points between 200 ps and
 the decision follows the integration there. The 200 ps bench took 100 s a
 sample at ss_cold and the 10 ps reference 618 s, so the flip rows at ss_cold
 carry this step bias; it stays on the pending list.
+
+**Later, with Q read at the capture edge** (offset-sigma-extracted.md; full
+pair, bench of 6 steps over 0.6 to 1.4 of the tap, 1.25 % a step, started at
+the discharge's release; scratch runs of the flip deck, samples 0):
+
+| corner | 10 ps steps | 1 ns maximum (the bench) |
+|--------|-------------|--------------------------|
+| tt      | -3.1, -3.1, -3.1 % | -3.1, -3.1, -3.1 % |
+| ss_cold | -4.4, -3.1, -5.6 % | -4.4, -3.1, -5.6 % |
+| ff_hot  | -3.1, -3.1, -3.1 % | -3.1, -3.1, -3.1 % |
+
+The bench and the 10 ps reference now agree at every corner to the
+bisection's step. The ss_cold step bias came from the latch's dead zone: a
+decision read 7 ns after LCLK caught the latch still resolving, and the step
+size moved where that happened. On ten ss_cold samples of the half-pair core,
+200 ps and 1 ns maximum steps gave the same flips to 0.2 points, so the bench
+runs at a 1 ns maximum.

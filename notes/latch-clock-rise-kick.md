@@ -34,3 +34,9 @@ BL and FORCE moved the nominal flip by up to -9 % at ss_cold. It costs offset:
 the pair's sigma goes from 0.31 to 0.43 mV. The next step, if a corner
 misses, is an isolating switch between preamplifier and latch that opens
 before the tail turns on.
+
+**Later.** The offset search showed that the half-size pair carried most of
+the offset at ff_hot (offset-sigma-extracted.md), so the pair is back to its
+full size, still behind 10 kohm: 18.9 uA in a shorted fuse at ff_hot on the
+drawn core (scratch kick bench, 10 ps steps), and the preamp's input time
+constant is about 10 ns.

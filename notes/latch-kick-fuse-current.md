@@ -28,3 +28,6 @@ after the select edge, and the latch's clock inverter is starved. The row is
 still missed by a few uA and stays pending. What is left comes with the latch
 clock's rising edge; a cascode in the preamplifier, which would cut the path
 from its outputs back to its gates, is the next step.
+
+**Later.** The latch reset moved again, to 70 ns after the select edge, once
+the column is deselected (latch-clock-rise-kick.md).

@@ -1,0 +1,22 @@
+# Sequencer power and its clock tree
+
+**Seen.** The flow's routed netlist of efuse_seq, run alone on the kit's
+standard-cell transistors at tt for one row's read with 20 fF on each output,
+drew 184 uA on average (a scratch bench of the gate-level netlist, one run of
+57 CPU-minutes). With the analog blocks' 92.7 uA that is about 277 uA for the
+whole IP, above the 250 uA of supply_current.
+
+**Cause, in part.** The stock clock tree built 16 sg13g2_buf_8 leaves and four
+more buf_8 for 76 flip-flops, and the flip-flops' own clock power is the
+largest share. OpenROAD's report_power on the routed design at typical, with
+an input activity of 0.05: 437 uW in all, 116 uW of it in the clock tree and
+251 uW in the flip-flops.
+
+**Fix, in part.** CTS_BUF_LIST = sg13g2_buf_2: the same report gives 375 uW,
+55 uW in the tree; route violations 0, setup slack 5.15 ns and hold slack
+0.11 ns at the slow and fast corners (flow/run). The transistor-level run has
+not been repeated with this tree. The 16 falling-edge copies of the select
+lines are the next cut (a rising-edge one-hot select gated by one window
+signal that changes while the selects are steady). The sequencer's share
+stays out of read.idd_avg_ua: the gate-level netlist beside the analog path
+took over an hour of CPU for one row in the read bench.
