@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 BUILD    := build
 
-.PHONY: all rtl layout read logic rules datasheet flow test test-datasheet test-flow test-seq test-cosim test-generated test-model test-logic test-rules clean
+.PHONY: all rtl layout read logic rules datasheet flow gates test-flow-netlist test test-datasheet test-flow test-seq test-cosim test-generated test-model test-logic test-rules clean
 
 all: rtl layout
 
@@ -93,6 +93,20 @@ flow:
 test-flow:
 	tclsh tests/flow/report_test.tcl
 	tclsh tests/flow/gates_test.tcl
+
+# routed sequencer on the kit's cells for ngspice, and against the directed test
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/efuse_seq/base
+STDCELL      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+gates: flow
+	tclsh flow/gates.tcl $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
+	    $(STDCELL)/spice/sg13g2_stdcell.spice > $(BUILD)/seq_gates.spice.new
+	mv $(BUILD)/seq_gates.spice.new $(BUILD)/seq_gates.spice
+
+test-flow-netlist: flow
+	$(IVERILOG) -g2012 -gno-specify -s seq_tb -o $(BUILD)/seq_gl_tb.vvp tests/seq_tb.sv \
+	    $(FLOW_RESULTS)/6_final.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+	$(VVP) -N -q $(BUILD)/seq_gl_tb.vvp
 
 # datasheet and its plots from a sign-off run
 RUN    ?= $(BUILD)/signoff

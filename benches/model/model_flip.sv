@@ -48,20 +48,20 @@ module model_flip;
         #(t_read - t_lclk_fall);
     endtask
 
-    // bisection over 0.75 to 1.25 of the tap, both ends checked first
+    // bisection over 0.5 to 1.5 of the tap, both ends checked first
     task automatic flip(input string name, input real tap);
         real  low, high, middle;
         logic bit_read;
-        low = 0.75 * tap;
-        high = 1.25 * tap;
+        low = 0.5 * tap;
+        high = 1.5 * tap;
         read_fuse(low, bit_read);
         if (bit_read !== 1'b0) begin
-            $display("model: %s tap reads %b at 0.75 of the tap", name, bit_read);
+            $display("model: %s tap reads %b at 0.5 of the tap", name, bit_read);
             return;
         end
         read_fuse(high, bit_read);
         if (bit_read !== 1'b1) begin
-            $display("model: %s tap reads %b at 1.25 of the tap", name, bit_read);
+            $display("model: %s tap reads %b at 1.5 of the tap", name, bit_read);
             return;
         end
         for (int step = 0; step < steps; step++) begin

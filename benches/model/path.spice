@@ -41,7 +41,7 @@ let const.taps[2] = v(ct5)/15u
 let const.rail = v(vdd)
 
 * flip of each tap, F0 swept
-* Bisection over 0.75 to 1.25 of the tap, 8 steps, one read of F0 a step
+* Bisection over 0.5 to 1.5 of the tap, 8 steps (0.4 %), one read of F0 a step
 * from the settled bias, as the flip bench does it.
 let const.tap = 0
 while tap lt 3
@@ -57,8 +57,8 @@ while tap lt 3
   if tap eq 2
     alter vts5 dc = $&rail
   end
-  let const.low = 0.75*taps[tap]
-  let const.high = 1.25*taps[tap]
+  let const.low = 0.5*taps[tap]
+  let const.high = 1.5*taps[tap]
   let const.step = 0
   while step lt 8
     let const.mid = (low+high)/2

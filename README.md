@@ -153,7 +153,9 @@ generator's parsers, the real-number model's own closed-form checks, and the
 own rule script (LU.b and the wide-line spacing rules) with its test cases,
 then the same script on the core's layout, which must count zero.
 `make logic` runs the logic bench and the reset test around the model outside
-signoff, and `make datasheet RUN=build/signoff` writes doc/datasheet.md and its
+signoff, `make flow` the sequencer through the stock flow into build/flow,
+`make test-flow-netlist` the directed test on the routed netlist, `make gates`
+writes that netlist as a SPICE subcircuit on the kit's cells, and `make datasheet RUN=build/signoff` writes doc/datasheet.md and its
 plots from a sign-off run.
 
 Continuous integration runs `.ci/run`, which builds everything (the
