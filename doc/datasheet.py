@@ -34,6 +34,7 @@ VIEWS = [
     ("model_*",         "model against extracted core"),
     ("logic_*",         "logic, Icarus"),
     ("flow_*",          "logic, gate level"),
+    ("supply_current",  "extracted core, schematic column select; analog blocks only, the sequencer draws nothing in the simulation"),
     ("*",               "extracted core, schematic column select"),
 ]
 

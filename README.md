@@ -11,7 +11,9 @@ reverse body bias, which lowers gmb/gm so that less substrate and well noise
 reaches the decision. The row's bits shift out serially, fuse 0 first,
 followed by a done flag. The core (mirror, ladder, preamplifier, latch) is
 drawn by one KLayout script and is simulated from its extracted layout; the
-column select is still a schematic.
+column select is still a schematic. A real-number SystemVerilog model of the
+read path (rtl/efuse_model.sv) serves chip simulations, with parameters taken
+from block benches at each corner. The datasheet is doc/datasheet.md.
 
 ## 1. Block diagram
 
@@ -48,73 +50,86 @@ not run the sequencer itself takes its edges from it.
 ## 2. Results
 
 Every figure below was made by the clean-clone run of `.ci/run` on 2026-12-25
-(commit 21a67a2, `signoff run` on signoff/core.toml and signoff/efuse.toml),
-unless the row says otherwise. The whole run took 39 minutes on 8 cores and
-295 CPU-minutes, above the 180 CPU-minutes that a 2-core machine can give CI;
-the flip and offset rows' 240 mismatch runs are most of it. The corners are tt
-(1.2 V, 25 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 105 C). Flip and
-offset rows are over 40 fixed-seed mismatch samples a corner, and the worst
-corner is given.
+(commit 9a475dc, `signoff run` on signoff/core.toml and signoff/efuse.toml,
+empty HOME), unless the row says otherwise. The whole run took 25 minutes on
+8 cores and 164 CPU-minutes. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V,
+0 C) and ff_hot (1.32 V, 105 C). Flip and offset rows are over 40 fixed-seed
+mismatch samples a corner, and the worst corner is given.
 
 In efuse.toml the core (mirror, ladder, preamplifier, latch) is simulated from
 its extracted layout (capacitance only), while the column select and the
 routes between them are schematic with estimated wire loads. signoff's own
 table calls these rows "on the schematic" for that reason. The preamplifier's
-own rows (gain, headroom, noise) and rbb use the block schematics.
+own rows (gain, headroom, noise) and rbb use the block schematics. The model
+rows compare the model with the transistors (extracted core) at each corner.
 
 | row | limit | figure | worst corner | view | state |
 |-----|-------|--------|--------------|------|-------|
 | read_typ: wrong bits, modes 00, 01, 10 | 0 | 0 | tt | extracted core | met |
 | read_all: wrong bits, every corner | 0 | 0 | all | extracted core | met |
-| fuse_current_peak | 20 uA | 18.30 uA (tt 17.04, ss_cold 15.81) | ff_hot | extracted core | met |
-| supply_current, analog blocks only | 250 uA | 92.7 uA | tt | extracted core | met |
-| flip_1k, 3 sigma about the mean | +-20 % | -29.1 % (ff_hot -20.6, tt -15.6) | ss_cold | extracted core | missed, pending |
-| flip_2k, 3 sigma about the mean | +-20 % | -14.6 % | ss_cold | extracted core | met |
-| flip_5k, 3 sigma about the mean | +-20 % | -10.1 % | ss_cold | extracted core | met |
-| offset_sigma | 0.7 mV | 1.18 mV (ff_hot 0.78, tt 0.63) | ss_cold | extracted core | missed, pending |
-| latch_time, 10 kohm fuse, from the select edge at the column select | 40 ns | 34.7 ns | ss_cold | extracted core | met |
-| disturbance | 1 mV | 1.14 mV (tt 0.94, ss_cold 0.87) | ff_hot | extracted core | missed, pending |
+| fuse_current_peak | 20 uA | 19.15 uA (tt 17.32, ss_cold 16.24) | ff_hot | extracted core | met |
+| supply_current, analog blocks only | 250 uA | 92.7 uA | tt | extracted core | met for the analog blocks; the sequencer's share is pending |
+| flip_1k, 3 sigma about the mean | +-20 % | -16.2 % (tt -12.4, ss_cold -12.8) | ff_hot | extracted core | met |
+| flip_2k, 3 sigma about the mean | +-20 % | -10.0 % (tt -8.1, ss_cold -8.5) | ff_hot | extracted core | met |
+| flip_5k, 3 sigma about the mean | +-20 % | -8.2 % (tt -6.6, ff_hot -6.1) | ss_cold | extracted core | met |
+| offset_sigma | 0.7 mV | 0.62 mV (tt 0.49, ss_cold 0.47) | ff_hot | extracted core | met |
+| latch_time, 10 kohm fuse, from the select edge at the column select | 40 ns | 34.8 ns | ss_cold | extracted core | met |
+| disturbance | 1 mV | 1.15 mV (tt 1.01, ss_cold 1.01) | ff_hot | extracted core | missed, pending after three attempts |
 | enable_low_leak | 50 nA | 0.0006 nA | ff_hot | extracted core | met |
+| model_1k, model_2k, model_5k: model against transistors | +-5 % | -0.97 %, +1.07 %, +3.30 % | ss_cold | model against extracted core | met |
+| logic_bench: failed checks | 0 | 0 | none | logic, Icarus | met |
+| logic_reset: unknown outputs | 0 | 0 | none | logic, Icarus | met |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 5.15 ns, 0.11 ns | slow and fast | routed logic | met |
 | core_read: wrong decisions of the core alone | 0 | 0 | all | extracted core | met |
-| core DRC, LVS, extraction | clean | clean, LVS match, 16274 um2 | | layout | met |
-| rbb_benefit (stretch) | 3 dB | +0.66 dB | tt | schematic | missed, gates nothing |
-| offset_window: nominal offset inside the checked window (own row) | +-5 mV | -1.27 mV | ss_cold | extracted core | met |
+| core DRC, LVS, extraction | clean | clean, LVS match, 18959 um2 |  | layout | met |
+| rbb_benefit (stretch) | 3 dB | +1.22 dB | tt | schematic | missed, gates nothing |
+| offset_window: nominal offset inside the checked window (own row) | +-5 mV | -0.86 mV | ss_cold | extracted core | met |
 | noiref: DONE with no IREF (own row) | 0 | 0 | all | extracted core | met |
-| preamp_gain (own row) | 3.3 | 3.37 | ff_hot | schematic | met |
-| preamp_headroom, pair VSD (own row) | 0.13 V | 0.255 V | ff_hot | schematic | met |
-| preamp noise, input-referred rms (estimate from .noise) | none | 141 uV | tt | schematic | printed |
-| model_1k, model_2k, model_5k | +-5 % | not built | | | pending |
-| logic_bench, logic_reset | 0 | not built as command benches | | | pending |
-| flow_route, flow_setup, flow_hold | 0 | not built | | | pending |
+| model_centre_2k: model's nominal flip against the tap (own row) | +-5 % | -2.68 % | ss_cold | model | met |
+| preamp_gain (own row) | 3.3 | 3.88 | ff_hot | schematic | met |
+| preamp_headroom, pair VSD (own row) | 0.13 V | 0.223 V | ff_hot | schematic | met |
+| preamp noise, input-referred rms (estimate from .noise) | none | 106 uV | tt | schematic | printed |
 
-Both planted faults were caught in that run: discharge_inverted (the column
-select's DIS switch driven from the wrong driver stage) by offset_window, and
-preamp_inputs_swapped (BLS and SENSE joined to the wrong preamplifier inputs in
-the layout) by LVS of the core.
+doc/datasheet.md and its plots were generated from the same run by
+`make datasheet RUN=...` (doc/datasheet.py, doc/plots.py).
+
+The four planted faults were caught in that run: discharge_inverted (the
+column select's DIS switch driven from the wrong driver stage) by
+offset_window, column_switch_small (every column switch drawn at the DIS
+switch's size, which moves the model's flip) by model_centre_2k,
+latch_reset_at_deselect (the latch clock lowered on the deselect edge) by
+logic_bench, and preamp_inputs_swapped (BLS and SENSE joined to the wrong
+preamplifier inputs in the layout) by LVS of the core.
 
 The nominal flip error (samples 0) of each tap is given below, for the
-extracted core with the bench as committed, from scratch runs of the flip
-bench (`signoff sim ... flip --samples 0`) on the same day.
+extracted core with the bench as committed (6 bisection steps, 1.25 % a step),
+from scratch runs of the flip bench (`signoff sim ... flip --samples 0`) on
+the same day. A 10 ps reference gave the same figures at every corner
+(notes/flip-step-size.md).
 
 | corner | 1k tap | 2k tap | 5k tap |
 |--------|--------|--------|--------|
-| tt      | -1.7 % | -1.5 % | -2.2 % |
-| ss_cold | +3.0 % | -1.7 % | -4.0 % |
-| ff_hot  | -2.2 % | -1.7 % | -1.9 % |
+| tt      | -3.1 % | -3.1 % | -3.1 % |
+| ss_cold | -4.4 % | -3.1 % | -5.6 % |
+| ff_hot  | -3.1 % | -3.1 % | -3.1 % |
 
-The 3 % aimed at for each is missed at ss_cold on the 5k tap. At ss_cold the
-nominal flip also depends on the step: with every step at 10 ps it read
-+6.5 %, -1.7 % and -1.3 %, and with a 1 ns maximum -8.1 %, -1.7 % and -5.0 %.
-At ff_hot the 10 ps run equals the bench to 0.2 points (notes/flip-step-size.md).
+The 3 % aimed at for each is missed by about a step everywhere, and at
+ss_cold by 1.4 and 2.6 points on the 1k and 5k taps. The preamplifier's input
+resistors (10 kohm, for the fuse current) and the full-size pair give its input
+a time constant of about 10 ns, and 20 ns of settling leaves the bias.
 
 The supply current covers the analog blocks only. The sequencer runs in
-Icarus through d_cosim and draws nothing in the simulation. Its current will
-come from the flow's gate-level netlist once the flow is run.
+Icarus through d_cosim and draws nothing in the simulation. The flow's routed
+netlist, run alone on the kit's transistors for one row at tt, drew 184 uA
+(a scratch run before the clock tree moved to sg13g2_buf_2,
+notes/flow-clock-power.md), so the whole IP would draw about 277 uA, above the
+250 uA of supply_current. That part stays on the pending list.
 
-Every open row and every part not yet built (the model, the logic bench and
-flow, two of the four planted faults, the datasheet) stands in signoff/pending,
-which CI prints. With that list the run ends SIGNOFF OPEN, which is not a
-sign-off: only SIGNOFF PASS is.
+The disturbance row is missed at every corner after three recorded attempts
+(notes/disturbance-extracted.md) and stays on signoff/pending, which CI
+prints, with the sequencer's share of the supply current and the rbb stretch
+row. With that list the run ends SIGNOFF OPEN, which is not a sign-off: only
+SIGNOFF PASS is.
 
 ## 3. Tools
 
