@@ -99,23 +99,22 @@ module efuse_seq (
         end
 
     // rising-edge halves of the analog controls
-    // Each of s and dis changes on both clock edges, so each is one
-    // rising-edge flop combined with its falling-edge copy. Only one of the
+    // The select window, dis, disr and lclk change on both clock edges, so
+    // each is one rising-edge flop combined with its falling-edge copy. Only one of the
     // two ever changes at a given edge, which keeps the gate hazard-free.
-    logic [15:0] select_rise;
+    logic        window_rise;
     logic        discharge_rise;
     logic        reference_rise;
     logic        latch_rise;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            select_rise    <= 16'd0;
+            window_rise    <= 1'b0;
             discharge_rise <= 1'b1;
             reference_rise <= 1'b1;
             latch_rise     <= 1'b0;
         end else begin
-            for (int i = 0; i < 16; i++)
-                select_rise[i] <= (state_next == FUSE) && (count_next == i) && !phase_next[1];
+            window_rise    <= (state_next == FUSE) && !phase_next[1];
             discharge_rise <= !(((state_next == CHECK_HIGH) || (state_next == FUSE)) &&
                                 !phase_next[1]);
             reference_rise <= !(reading_next && !phase_next[1]);
@@ -123,25 +122,41 @@ module efuse_seq (
         end
 
     // falling-edge copies
-    logic [15:0] select_fall;
+    logic        window_fall;
     logic        discharge_fall;
     logic        reference_fall;
     logic        latch_fall;
 
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
-            select_fall    <= 16'd0;
+            window_fall    <= 1'b0;
             discharge_fall <= 1'b1;
             reference_fall <= 1'b1;
             latch_fall     <= 1'b0;
         end else begin
-            select_fall    <= select_rise;
+            window_fall    <= window_rise;
             discharge_fall <= discharge_rise;
             reference_fall <= reference_rise;
             latch_fall     <= latch_rise;
         end
 
-    assign s    = select_rise | select_fall;
+    // column selects
+    // One window pair times every select. The one-hot column moves on at the
+    // rising edge 60 ns after the select edge, 10 ns after the window fell
+    // and 20 ns before it rises again, so no select line glitches. It saves
+    // the 16 falling-edge copies of the selects, a fifth of the flops.
+    logic [15:0] column;
+    logic [3:0]  column_next;
+
+    assign column_next = (state == FUSE) ? count + 4'd1 : 4'd0;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            column <= 16'd0;
+        else if ((state == CHECK_HIGH || state == FUSE) && (phase_next == 2'd3))
+            column <= 16'd1 << column_next;
+
+    assign s    = column & {16{window_rise | window_fall}};
     assign dis  = discharge_rise | discharge_fall;
 
     // The reference side is discharged in every read, the first check read

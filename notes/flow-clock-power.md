@@ -14,9 +14,11 @@ an input activity of 0.05: 437 uW in all, 116 uW of it in the clock tree and
 
 **Fix, in part.** CTS_BUF_LIST = sg13g2_buf_2: the same report gives 375 uW,
 55 uW in the tree; route violations 0, setup slack 5.15 ns and hold slack
-0.11 ns at the slow and fast corners (flow/run). The transistor-level run has
-not been repeated with this tree. The 16 falling-edge copies of the select
-lines are the next cut (a rising-edge one-hot select gated by one window
-signal that changes while the selects are steady). The sequencer's share
+0.11 ns at the slow and fast corners (flow/run). The selects were then
+rebuilt from one rising-edge one-hot column, gated by a single window pair
+that is timed on both edges, so the 16 falling-edge copies of the selects are
+gone: 62 flip-flops instead of 76, the same edges (tests/seq_tb.sv, the logic
+bench, benches/timing.spice unchanged), and 209 uW in the same report, route
+violations 0, setup slack 4.44 ns, hold slack 0.11 ns. The sequencer's share
 stays out of read.idd_avg_ua: the gate-level netlist beside the analog path
 took over an hour of CPU for one row in the read bench.
