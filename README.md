@@ -50,9 +50,12 @@ not run the sequencer itself takes its edges from it.
 ## 2. Results
 
 Every figure below was made by the clean-clone run of `.ci/run` on 2026-12-25
-(commit 9a475dc, `signoff run` on signoff/core.toml and signoff/efuse.toml,
-empty HOME), unless the row says otherwise. The whole run took 25 minutes on
-8 cores and 164 CPU-minutes. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V,
+(commit d97decb, `signoff run` on signoff/core.toml and signoff/efuse.toml,
+empty HOME), unless the row says otherwise. The whole run took 36 minutes on
+8 cores and 212 CPU-minutes, with two other single-threaded simulations
+sharing the machine; the same run of the previous commit (9a475dc, the same
+benches and figures but for the flow's slack) took 25 minutes and 164
+CPU-minutes on an otherwise idle machine. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V,
 0 C) and ff_hot (1.32 V, 105 C). Flip and offset rows are over 40 fixed-seed
 mismatch samples a corner, and the worst corner is given.
 
@@ -79,7 +82,7 @@ rows compare the model with the transistors (extracted core) at each corner.
 | model_1k, model_2k, model_5k: model against transistors | +-5 % | -0.97 %, +1.07 %, +3.30 % | ss_cold | model against extracted core | met |
 | logic_bench: failed checks | 0 | 0 | none | logic, Icarus | met |
 | logic_reset: unknown outputs | 0 | 0 | none | logic, Icarus | met |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 5.15 ns, 0.11 ns | slow and fast | routed logic | met |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 4.44 ns, 0.11 ns | slow and fast | routed logic | met |
 | core_read: wrong decisions of the core alone | 0 | 0 | all | extracted core | met |
 | core DRC, LVS, extraction | clean | clean, LVS match, 18959 um2 |  | layout | met |
 | rbb_benefit (stretch) | 3 dB | +1.22 dB | tt | schematic | missed, gates nothing |
