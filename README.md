@@ -123,10 +123,12 @@ a time constant of about 10 ns, and 20 ns of settling leaves the bias.
 
 The supply current covers the analog blocks only. The sequencer runs in
 Icarus through d_cosim and draws nothing in the simulation. The flow's routed
-netlist, run alone on the kit's transistors for one row at tt, drew 184 uA
-(a scratch run before the clock tree moved to sg13g2_buf_2,
-notes/flow-clock-power.md), so the whole IP would draw about 277 uA, above the
-250 uA of supply_current. That part stays on the pending list.
+netlist, run alone on the kit's transistors for one row at tt, drew 184 uA at
+first, which with the analog blocks would have missed the 250 uA of
+supply_current. With the clock tree on sg13g2_buf_2 and the selects taken from
+one window pair it drew 115.9 uA (scratch runs, notes/flow-clock-power.md), so
+the whole IP would draw about 209 uA. The gate-level run takes about an hour
+of CPU for one row, too long for CI, so that part stays on the pending list.
 
 The disturbance row is missed at every corner after three recorded attempts
 (notes/disturbance-extracted.md) and stays on signoff/pending, which CI

@@ -151,7 +151,7 @@ Parts of the specification not yet built are listed in signoff/pending as follow
 
 | part | state |
 |---|---|
-| sequencer_supply | supply_current covers the analog blocks only: the flow's gate-level sequencer beside the analog path took over an hour of CPU for one row, and alone it drew 184 uA at tt (scratch run), which with the analog 92.7 uA would miss the 250 uA row (notes/flow-clock-power.md) |
+| sequencer_supply | supply_current covers the analog blocks only: the flow's gate-level sequencer beside the analog path took over an hour of CPU for one row, too long for CI; alone on the kit's transistors it drew 115.9 uA at tt (scratch run, 184 uA before its clock tree and selects were cut), about 209 uA for the whole IP with the analog 92.7 uA (notes/flow-clock-power.md) |
 | done_at_power_up | with EN high through power-up, DONE can rise on a partial row: an Icarus run forced to FUSE state, count 12, check passed, gave DONE at 2 us after only fuses 12 to 15; reads are right only after EN's first fall, which the datasheet's integration rules require; a power-on reset in efuse_seq is the fix |
 
 The planted faults that the runs tried are listed below.

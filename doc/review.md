@@ -44,4 +44,4 @@ come from the run named in the README unless they say scratch bench.
 | T1 | the benches read the latch 7 ns after its clock rises, while the sequencer captures Q 10 ns after; at ss_cold inputs under about 1.3 mV had not resolved, which set the offset sigma (1.33 mV, bimodal) and the flip's step bias | offset_sigma, flip rows, 10 ps flip reference | fixed: flip, offset, core and model benches read Q 0.5 ns before the capture edge (t_capture in benches/sequence.spice; notes/offset-sigma-extracted.md) |
 | T2 | the half-size input pair carries most of the offset at ff_hot (0.52 mV of 0.79 mV) | offset_sigma at ff_hot | fixed: the pair is back to 8 x 24u/0.54u a side, the input resistors stay at 10 kohm for the fuse current |
 | T3 | CI took 295 CPU-minutes, over what a 2-core machine gives it | the CI time in the README | the flip and offset searches take 6 bisection steps, the disturbance search two bursts in quadrature at two starts, and those benches start at the discharge's release from the settled select (notes/disturbance-extracted.md, benches/sequence.spice) |
-| T4 | the sequencer alone draws about 184 uA at tt, more than the analog blocks (scratch run of the flow's netlist) | supply_current once the sequencer is in it | open: clock tree on sg13g2_buf_2 (notes/flow-clock-power.md); the gate-level run is too long for CI and the sequencer's share is a pending part |
+| T4 | the sequencer alone drew about 184 uA at tt, more than the analog blocks (scratch run of the flow's netlist) | supply_current once the sequencer is in it | improved, part still pending: clock tree on sg13g2_buf_2 and the selects from one window pair, 115.9 uA (scratch run; notes/flow-clock-power.md); the gate-level run is too long for CI |

@@ -19,6 +19,9 @@ rebuilt from one rising-edge one-hot column, gated by a single window pair
 that is timed on both edges, so the 16 falling-edge copies of the selects are
 gone: 62 flip-flops instead of 76, the same edges (tests/seq_tb.sv, the logic
 bench, benches/timing.spice unchanged), and 209 uW in the same report, route
-violations 0, setup slack 4.44 ns, hold slack 0.11 ns. The sequencer's share
+violations 0, setup slack 4.44 ns, hold slack 0.11 ns. The same transistor
+run on that netlist (buf_2 tree, 62 flip-flops) drew 115.9 uA, with the select,
+latch clock and tap edges at the times of the first run (one run of 55
+CPU-minutes), so the whole IP would draw about 209 uA. The sequencer's share
 stays out of read.idd_avg_ua: the gate-level netlist beside the analog path
 took over an hour of CPU for one row in the read bench.
