@@ -89,7 +89,6 @@ while tap lt 3
     alter @vsub[sin] = [ 0 0 100meg 1n 5e7 ]
     alter @vnw[sin] = [ 0 0 100meg 1n 5e7 ]
     tran 20p $&t_end 0 200p
-    let diff_bls = v(xdut.blsc) - v(xdut.xcore.sense)
     let diff_outp = v(xdut.xcore.outp) - v(xdut.xcore.outn)
     meas tran quiet find diff_outp at=$&t_latch
     let const.quiet_kept = quiet

@@ -99,9 +99,9 @@ module efuse_seq (
         end
 
     // rising-edge halves of the analog controls
-    // The select window, dis, disr and lclk change on both clock edges, so
-    // each is one rising-edge flop combined with its falling-edge copy. Only one of the
-    // two ever changes at a given edge, which keeps the gate hazard-free.
+    // The select window, dis and disr change on both clock edges, so each is
+    // one rising-edge flop combined with its falling-edge copy. Only one of
+    // the two ever changes at a given edge, which keeps the gate hazard-free.
     logic        window_rise;
     logic        discharge_rise;
     logic        reference_rise;
