@@ -13,7 +13,9 @@ BUILD    := build
 
 .PHONY: all rtl layout read logic rules datasheet flow gates test-flow-netlist test test-datasheet test-flow test-seq test-cosim test-generated test-model test-logic test-rules clean
 
-all: rtl layout
+# The routed sequencer's transistor netlist is part of the build: the read
+# bench runs it at tt for the whole IP's supply.
+all: rtl layout gates
 
 # sequencer for ngspice d_cosim (ivlng)
 rtl: $(BUILD)/efuse_seq.vvp
@@ -28,16 +30,17 @@ $(BUILD)/gds/efuse_core.gds: layout/efuse_core.py | $(BUILD)
 	mkdir -p $(BUILD)/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/efuse_core.py -rd out=$@
 
-# fuse row read at typical, every mode
+# fuse row read at typical, every mode, then the routed sequencer's own run
+# of the first read for the whole IP's supply (some 30 CPU-minutes in all)
 # The bits are printed even when a row of the bench is missed; the exit
 # status still reports the miss.
-read: rtl
+read: rtl gates
 	@status=0; signoff sim signoff/efuse.toml read --corner tt || status=$$?; \
-	grep '^mode' $(BUILD)/signoff/efuse.sim.read/spec/read/tt/run.log || status=1; \
+	grep -h '^mode\|^gates' $(BUILD)/signoff/efuse.sim.read/spec/read/tt/*.log || status=1; \
 	exit $$status
 
 # tests
-test: test-generated test-seq test-model test-logic test-flow test-datasheet rules
+test: test-generated test-seq test-model test-logic test-flow test-flow-netlist test-datasheet rules
 
 # generated netlists equal their generators' output
 test-generated: $(BUILD)/seq_timing.vvp | $(BUILD)

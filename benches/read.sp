@@ -1,6 +1,8 @@
 * ------------------------------------------------------------
 * read.sp   fuse row read in modes 00, 01 and 10
 * ------------------------------------------------------------
+* The read bench's deck: read.tcl runs it with the corner's header and
+* netlist in place of its includes.
 .param iref_ua=10
 .include read_rig.spice
 
@@ -11,7 +13,7 @@ vtm1 ptm1 0 pwl(0 0 4580n 0 4580.1n {vdd})
 vtm0 ptm0 0 pwl(0 0 2280n 0 2280.1n {vdd} 4580n {vdd} 4580.1n 0)
 
 .control
-save v(done) v(dout) v(vdd) i(vdd) i(vf0) i(vf1) i(vf2) i(vf3) i(vf4) i(vf5) i(vf6) i(vf7)
+save v(done) v(dout) v(vdd) i(vdd) i(vdig) i(vf0) i(vf1) i(vf2) i(vf3) i(vf4) i(vf5) i(vf6) i(vf7)
 + i(vf8) i(vf9) i(vf10) i(vf11) i(vf12) i(vf13) i(vf14) i(vf15)
 * fuse row 1001 1101 0010 1011 (fuse 0 first)
 * Blown fuses are 10 kohm, 1 Mohm and 1 Gohm, intact ones 500 ohm and one
@@ -75,8 +77,11 @@ foreach meter vf0 vf1 vf2 vf3 vf4 vf5 vf6 vf7 vf8 vf9 vf10 vf11 vf12 vf13 vf14 v
   end
 end
 
-* supply current over the first read
+* supplies over the first read: the analog blocks, and the pin drivers
+* with the analog pins' charge
 meas tran iavg avg i(vdd) from=25n to=2150n
-let idd_avg_ua = -1e6*iavg
-print errors ifuse_pk_ua idd_avg_ua
+meas tran idrive avg i(vdig) from=25n to=2150n
+let idd_analog_ua = -1e6*iavg
+let idd_drive_ua = -1e6*idrive
+print errors ifuse_pk_ua idd_analog_ua idd_drive_ua
 .endc

@@ -34,7 +34,7 @@ VIEWS = [
     ("model_*",         "model against extracted core"),
     ("logic_*",         "logic, Icarus"),
     ("flow_*",          "logic, gate level"),
-    ("supply_current",  "extracted core, schematic column select; analog blocks only, the sequencer draws nothing in the simulation"),
+    ("supply_current",  "extracted core, schematic column select, pin drivers; the routed sequencer on the kit's transistors in its own run of the same read"),
     ("*",               "extracted core, schematic column select"),
 ]
 

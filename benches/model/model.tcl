@@ -4,47 +4,11 @@
 # ------------------------------------------------------------
 # usage (from the project root, under signoff): tclsh benches/model/model.tcl
 
-source [file join [file dirname [info script]] figures.tcl]
+source [file join [file dirname [info script]] .. figures.tcl]
 
 set root [pwd]
 set here [file join $root benches model]
 set kit_cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-
-# ------------------------------------------------------------
-# decks and runs
-# ------------------------------------------------------------
-
-# deck in the run folder: corner header, netlist, then the given parts
-proc write_deck {name title includes body} {
-    set path [file join $::work $name.sp]
-    set channel [open $path w]
-    puts $channel "* $title"
-    puts $channel ".include $::env(SIGNOFF_HEADER)"
-    puts $channel ".include $::env(SIGNOFF_NETLIST)"
-    foreach include $includes {
-        puts $channel ".include $include"
-    }
-    puts $channel $body
-    close $channel
-    return $path
-}
-
-# ngspice in the run folder; any error voids the run
-proc run_spice {deck wanted} {
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "ngspice failed on $deck: $message"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|not available or has zero length|offset: } $line]} {
-            error "$log: $line"
-        }
-    }
-    return [figures::read $log $wanted]
-}
 
 proc main {} {
     global root here kit_cells
@@ -59,20 +23,20 @@ proc main {} {
     set vdd $::env(SIGNOFF_VDD)
 
     # column switch, colsel16 alone
-    set deck [write_deck colsel "column select figures" {} [figures::body [file join $here colsel.spice]]]
-    set colsel [run_spice $deck {r_switch r_switch_75mv c_bl_column r_discharge}]
+    set deck [figures::deck $::work colsel "column select figures" {} [figures::body [file join $here colsel.spice]]]
+    set colsel [figures::run $deck {r_switch r_switch_75mv c_bl_column r_discharge}]
 
     # mirror, reference branch and preamp, efuse_core alone
-    set deck [write_deck core "core figures" {} [figures::body [file join $here core.spice]]]
-    set core [run_spice $deck {r_ref_1k r_ref_2k r_ref_5k i_f_1k i_f_2k i_f_5k i_r_1k i_r_2k i_r_5k
+    set deck [figures::deck $::work core "core figures" {} [figures::body [file join $here core.spice]]]
+    set core [figures::run $deck {r_ref_1k r_ref_2k r_ref_5k i_f_1k i_f_2k i_f_5k i_r_1k i_r_2k i_r_5k
         c_bl_core c_force c_bls_core gain tau_pre_ns}]
 
     # transistor flip and offset, whole path
     set rig [figures::body [file join $root benches rig.spice]]
     set includes [list $kit_cells [file join $root blocks efuse_analog.spice] [file join $root benches timing.spice]]
     set body "$rig\n.include [file join $root benches sequence.spice]\n[figures::body [file join $here path.spice]]"
-    set deck [write_deck path "transistor flip and offset" $includes $body]
-    set path [run_spice $deck {r_tap_1k r_tap_2k r_tap_5k flip_spice_1k flip_spice_2k flip_spice_5k v_offset_mv}]
+    set deck [figures::deck $::work path "transistor flip and offset" $includes $body]
+    set path [figures::run $deck {r_tap_1k r_tap_2k r_tap_5k flip_spice_1k flip_spice_2k flip_spice_5k v_offset_mv}]
 
     # ------------------------------------------------------------
     # model parameters

@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------
-# test_figures.tcl   tests of the model bench's parsing helpers
+# test_figures.tcl   tests of the command benches' parsing helpers
 # ------------------------------------------------------------
 # usage: tclsh tests/model/test_figures.tcl (from the project root)
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root benches model figures.tcl]
+source [file join $root benches figures.tcl]
 set cases [file join $root tests cases]
 set checks 0
 set failures 0
@@ -56,6 +56,30 @@ check_error "zero reference" {figures::percent 1.0 0.0}
 set body [figures::body [file join $cases model_timing.spice]]
 check "include dropped" {[string first ".include" $body] < 0}
 check "params kept" {[string first "t_read" $body] >= 0}
+
+# ngspice runs: figures read, and an unexpected failed measure voids the run
+set scratch [file join $root build test_figures]
+file delete -force $scratch
+file mkdir $scratch
+foreach case {run_clean run_measure_fails} {
+    file copy [file join $cases $case.sp] $scratch
+}
+set values [figures::run [file join $scratch run_clean.sp] {x}]
+check "clean run, figure read" {abs([dict get $values x] - 2.0) < 1e-9}
+set values [figures::run [file join $scratch run_measure_fails.sp] {x} {tdone}]
+check "expected failed measure, figure read" {abs([dict get $values x] - 0.5) < 1e-9}
+check_error "unexpected failed measure" {figures::run [file join $scratch run_measure_fails.sp] {x}}
+check_error "expected failure of another measure" {figures::run [file join $scratch run_measure_fails.sp] {x} {tstart}}
+check_error "absent deck" {figures::run [file join $scratch run_absent.sp] {x}}
+
+# deck: title, header, netlist, includes, body in that order
+set ::env(SIGNOFF_HEADER) /header.spice
+set ::env(SIGNOFF_NETLIST) /cells.spice
+set deck [figures::deck $scratch assembled "title" {/a.spice /b.spice} "body line"]
+set channel [open $deck r]
+set lines [split [string trimright [read $channel] \n] \n]
+close $channel
+check "deck order" {$lines eq {{* title} {.include /header.spice} {.include /cells.spice} {.include /a.spice} {.include /b.spice} {body line}}}
 
 puts "test_figures: $checks checks, $failures failures"
 exit [expr {$failures != 0}]

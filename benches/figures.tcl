@@ -1,5 +1,5 @@
 # ------------------------------------------------------------
-# figures.tcl   figure parsing and deck assembly for the model bench
+# figures.tcl   figure parsing and deck assembly for the command benches
 # ------------------------------------------------------------
 
 namespace eval figures {}
@@ -80,4 +80,42 @@ proc figures::body {path} {
         lappend lines $line
     }
     return [join $lines \n]
+}
+
+# deck in a run folder: title, corner header and netlist, then the given
+# includes and body
+proc figures::deck {folder name title includes body} {
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel "* $title"
+    puts $channel ".include $::env(SIGNOFF_HEADER)"
+    puts $channel ".include $::env(SIGNOFF_NETLIST)"
+    foreach include $includes {
+        puts $channel ".include $include"
+    }
+    puts $channel $body
+    close $channel
+    return $path
+}
+
+# ngspice on a deck, then its wanted figures
+# Any error line voids the run, except a failed measure that the deck
+# expects and names in may_fail.
+proc figures::run {deck wanted {may_fail {}}} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "ngspice failed on $deck: $message"
+    }
+    set channel [open $log r]
+    set text [::read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error:\s*measure\s+(\w+)} $line -> measure] && $measure in $may_fail} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error\y|simulation interrupted|not available or has zero length|offset: } $line]} {
+            error "$log: $line"
+        }
+    }
+    return [figures::read $log $wanted]
 }

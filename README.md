@@ -146,7 +146,7 @@ The project needs these tools, all present on the build machine:
 | ngspice 45 with d_cosim (ivlng) | every bench |
 | Icarus Verilog 13 | the sequencer in the read bench, its directed test, the logic bench, the reset test, the real-number model and the timing include's generator |
 | KLayout 0.30 with IHP's PCells | the core's layout script; the klayout Python module for the own rule script |
-| Tcl 8.6 | the model and logic command benches, the column-select generator |
+| Tcl 8.6 | the read, model and logic command benches, the column-select generator, the routed netlist's SPICE writer |
 | Python 3.11 | the own rule script, the datasheet generator |
 | OpenROAD-flow-scripts (FLOW_HOME) with OpenROAD and Yosys | the sequencer through the kit's stock flow |
 | IHP SG13G2 under PDK_ROOT | device models, PCells and standard cells |
@@ -166,20 +166,23 @@ The tests run with:
 
     make test
 
-They hold the sequencer's directed test in Icarus, checks that the generated
-column-select netlist and timing include equal their generators' output, the
-known-answer tests of the model bench's, logic bench's and datasheet
-generator's parsers, the real-number model's own closed-form checks, and the
+They hold the sequencer's directed test in Icarus, the same test on the
+flow's routed netlist, checks that the generated column-select netlist and
+timing include equal their generators' output, the known-answer tests of the
+command benches', logic bench's and datasheet generator's parsers, the real-number model's own closed-form checks, and the
 own rule script (LU.b and the wide-line spacing rules) with its test cases,
 then the same script on the core's layout, which must count zero.
 `make logic` runs the logic bench and the reset test around the model outside
 signoff, `make flow` the sequencer through the stock flow into build/flow,
 `make test-flow-netlist` the directed test on the routed netlist, `make gates`
-writes that netlist as a SPICE subcircuit on the kit's cells, and `make datasheet RUN=build/signoff` writes doc/datasheet.md and its
+writes that netlist as a SPICE subcircuit on the kit's cells
+(build/seq_gates.spice, which the read bench runs at tt; `make all` builds
+it), and `make datasheet RUN=build/signoff` writes doc/datasheet.md and its
 plots from a sign-off run.
 
 Continuous integration runs `.ci/run`, which builds everything (the
-sequencer and the layout), runs `make test`, runs `signoff run` on every
+sequencer for d_cosim, the layout, and the sequencer through the stock flow
+to its routed netlist on the kit's cells), runs `make test`, runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending.
 
 ## 5. Files
@@ -196,7 +199,7 @@ The table lists the project's folders.
 | layout/rules.py | own measurement of LU.b and the wide-line spacing rules on a GDS |
 | benches/ | ngspice benches, one a figure group; rig.spice (fuses, meters, drivers), sequence.spice and timing.spice (written by tests/seq_timing.sv) shared by them |
 | signoff/ | efuse.toml (kind models, the read path with the extracted core), core.toml (kind analog, the drawn core), the locked limits, and pending |
-| benches/model/, benches/logic.tcl | the model and logic command benches |
+| benches/read.tcl, benches/model/, benches/logic.tcl | the read, model and logic command benches; benches/figures.tcl holds their deck and figure helpers |
 | tests/ | the sequencer's directed test, the logic bench and reset test, the timing generator, the parsers' and rule script's tests with their cases, the d_cosim smoke deck and the planted faults |
 | doc/design_review.rst | faults found in the plan and the first cut by review, and their fixes |
 | doc/review.md | the state of each review finding in the circuits |

@@ -18,7 +18,7 @@ of a deck that is not kept in the project.
 | R6 | one dummy biased unlike the column switch | flip rows | fixed: one dummy a tap, sensed at its drain |
 | R7 | the input pair's well floats | read; LVS of the core once drawn | fixed in efuse_core (NWIN tied to VNW); LVS not yet run |
 | R8 | no IREF still raises DONE | noiref at every corner; seq_tb stuck-latch cases | fixed: two check reads gate DONE |
-| R9 | power-up with EN high | seq_tb power-up case | handled: EN low is the only reset, stated in the datasheet (not yet written) |
+| R9 | power-up with EN high | seq_tb power-up case; logic bench (reads after EN's first fall) | handled by the integration rule that EN is low while VDD ramps (datasheet); with EN high through power-up DONE can still rise on a partial row (forced-state Icarus run), open in signoff/pending as done_at_power_up: a power-on reset is the fix |
 | R10 | CI time of the flip rows | CI run time in the README | fixed: three taps in one transient, 8 steps from a settled bias; the read and the 120 flip samples took 29 minutes of the 42-minute run on 7 cores |
 | R11 | preamp output pole at 30 ns | preamp.tau_ns; flip rows | fixed: 2.3 to 2.6 ns (sign-off run); the BL side's own settling through the pair's 1 pF input is open (notes/flip-5k-settling.md) |
 | R12 | flip_1k at the worst corner | flip_1k at ff_hot | met: -11.6 % at ff_hot, 3 sigma of 40 samples (sign-off run) |

@@ -25,3 +25,20 @@ latch clock and tap edges at the times of the first run (one run of 55
 CPU-minutes), so the whole IP would draw about 209 uA. The sequencer's share
 stays out of read.idd_avg_ua: the gate-level netlist beside the analog path
 took over an hour of CPU for one row in the read bench.
+
+**In the read bench.** The read bench is now a command bench
+(benches/read.tcl). At every corner it runs the read deck with the RTL
+sequencer in Icarus and meters the analog blocks (vdd) and the pin drivers
+with the analog pins' charge (vdig); at tt it also runs the routed sequencer
+on the kit's transistors through the same first read, in its own run
+(benches/read_gates.sp), with each output into an sg13g2_buf_1 like the
+rig's drivers and Q from a source that gives the latch's answers. That run
+reads the row out of DOUT (gate_errors, own row sequencer_gates) and prints
+idd_seq_ua; idd_avg_ua is the sum of the three. A scratch run of the bench at
+tt (signoff sim, this netlist): 92.71 uA analog, 0.56 uA drivers, 120.2 uA
+sequencer, 213.5 uA in all, the row read right, the first latch clock 0.62 ns
+after the Q source expects it. The sequencer draws 4 uA more than in the run
+above, which had 20 fF loads and Q held low.
+The gate run took 26 CPU-minutes in that run; KLU and reltol 1e-3 in that
+deck alone (scratch runs of the same netlist, 115.92 uA at 1e-4 against
+115.99 uA at 1e-3) bring it from about 57 minutes.
