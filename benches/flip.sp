@@ -3,6 +3,12 @@
 * ------------------------------------------------------------
 .param iref_ua=10
 .param t_first=-10n                 ; from the discharge's release, column selected
+* The operating point's first Newton run never converges in this deck (100
+* iterations lost before dynamic gmin stepping finds the point): it is
+* skipped, which takes a tenth off each search with the same figures to six
+* digits (flip, offset and disturbance decks of one sample at tt, scratch
+* runs).
+.option noopiter
 .include rig.spice
 .include sequence.spice
 
