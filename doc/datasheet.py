@@ -35,6 +35,7 @@ VIEWS = [
     ("logic_*",         "logic, Icarus"),
     ("flow_*",          "logic, gate level"),
     ("supply_current",  "extracted core, schematic column select, pin drivers; the routed sequencer on the kit's transistors in its own run of the same read"),
+    ("sequencer_gates", "routed sequencer on the kit's transistors"),
     ("*",               "extracted core, schematic column select"),
 ]
 
@@ -692,8 +693,8 @@ def write(args, configs, judged, samples, modes, timing, command):
     parts = [(key, reason) for key, reason in args.pending_rows
              if ":" not in key and key not in {result["row"]["name"] for result in open_rows}]
     if parts:
-        lines += ["", "Parts of the specification not yet built are listed in signoff/pending as follows.", ""]
-        lines += table(["part", "state"], parts)
+        lines += ["", "Parts of the specification not yet built and open findings (keys with no colon) are listed in signoff/pending as follows.", ""]
+        lines += table(["key", "state"], parts)
     fault_lines = []
     for name, report in runs.items():
         for item in items(report, "faults").values():
@@ -719,6 +720,9 @@ def write(args, configs, judged, samples, modes, timing, command):
         "row's figure, and with EN low at most the enable_low_leak row's figure.",
         "- The IP was tested against a 10 mV peak, 100 MHz sine with a 20 ns decay, repeated every 1 us "
         "at SUB and at VNW (disturbance row).",
+        "- VDD feeds the sequencer as well as the analog blocks. The supply_current row adds the two from "
+        "separate runs with ideal sources, so the sequencer's clock-edge current on a shared VDD is not in "
+        "any bench: give VDD a low impedance at the IP.",
     ]
 
     # plots

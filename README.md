@@ -50,12 +50,17 @@ not run the sequencer itself takes its edges from it.
 ## 2. Results
 
 Every figure below was made by the clean-clone run of `.ci/run` on 2026-12-25
-(commit d97decb, `signoff run` on signoff/core.toml and signoff/efuse.toml,
-empty HOME), unless the row says otherwise. The whole run took 36 minutes on
-8 cores and 212 CPU-minutes, with two other single-threaded simulations
-sharing the machine; the same run of the previous commit (9a475dc, the same
-benches and figures but for the flow's slack) took 25 minutes and 164
-CPU-minutes on an otherwise idle machine. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V,
+(commit cda5d72, `signoff run` on signoff/core.toml and signoff/efuse.toml,
+empty HOME), unless the row says otherwise. The whole run took 32 minutes on
+8 cores and 199 CPU-minutes, on an otherwise idle machine: more than the
+180 CPU-minutes that the project keeps for a 2-core machine. The routed
+sequencer's run in the read bench takes 19 of them, and the flip and offset
+searches over 40 samples at three corners about 124. The clean-clone run of
+the commit before (81d0d9b, before the searches skipped the operating
+point's failing first Newton run) took 237
+CPU-minutes; one of 9a475dc, with neither the sequencer's run nor that skip,
+took 164, so the machine's speed varied between those runs by a quarter or
+more. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V,
 0 C) and ff_hot (1.32 V, 105 C). Flip and offset rows are over 40 fixed-seed
 mismatch samples a corner, and the worst corner is given.
 
@@ -71,7 +76,7 @@ rows compare the model with the transistors (extracted core) at each corner.
 | read_typ: wrong bits, modes 00, 01, 10 | 0 | 0 | tt | extracted core | met |
 | read_all: wrong bits, every corner | 0 | 0 | all | extracted core | met |
 | fuse_current_peak | 20 uA | 19.15 uA (tt 17.32, ss_cold 16.24) | ff_hot | extracted core | met |
-| supply_current, analog blocks only | 250 uA | 92.7 uA | tt | extracted core | met for the analog blocks; the sequencer's share is pending |
+| supply_current, whole IP | 250 uA | 213.6 uA (analog blocks 92.7, pin drivers 0.6, sequencer 120.3) | tt | extracted core; routed sequencer on the kit's transistors | met |
 | flip_1k, 3 sigma about the mean | +-20 % | -16.2 % (tt -12.4, ss_cold -12.8) | ff_hot | extracted core | met |
 | flip_2k, 3 sigma about the mean | +-20 % | -10.0 % (tt -8.1, ss_cold -8.5) | ff_hot | extracted core | met |
 | flip_5k, 3 sigma about the mean | +-20 % | -8.2 % (tt -6.6, ff_hot -6.1) | ss_cold | extracted core | met |
@@ -88,6 +93,7 @@ rows compare the model with the transistors (extracted core) at each corner.
 | rbb_benefit (stretch) | 3 dB | +1.22 dB | tt | schematic | missed, gates nothing |
 | offset_window: nominal offset inside the checked window (own row) | +-5 mV | -0.86 mV | ss_cold | extracted core | met |
 | noiref: DONE with no IREF (own row) | 0 | 0 | all | extracted core | met |
+| sequencer_gates: wrong bits out of the routed sequencer on transistors (own row) | 0 | 0 | tt | routed sequencer on the kit's transistors | met |
 | model_centre_2k: model's nominal flip against the tap (own row) | +-5 % | -2.68 % | ss_cold | model | met |
 | preamp_gain (own row) | 3.3 | 3.88 | ff_hot | schematic | met |
 | preamp_headroom, pair VSD (own row) | 0.13 V | 0.223 V | ff_hot | schematic | met |
@@ -121,19 +127,26 @@ ss_cold by 1.4 and 2.6 points on the 1k and 5k taps. The preamplifier's input
 resistors (10 kohm, for the fuse current) and the full-size pair give its input
 a time constant of about 10 ns, and 20 ns of settling leaves the bias.
 
-The supply current covers the analog blocks only. The sequencer runs in
-Icarus through d_cosim and draws nothing in the simulation. The flow's routed
-netlist, run alone on the kit's transistors for one row at tt, drew 184 uA at
-first, which with the analog blocks would have missed the 250 uA of
-supply_current. With the clock tree on sg13g2_buf_2 and the selects taken from
-one window pair it drew 115.9 uA (scratch runs, notes/flow-clock-power.md), so
-the whole IP would draw about 209 uA. The gate-level run takes about an hour
-of CPU for one row, too long for CI, so that part stays on the pending list.
+The supply current covers the whole IP at tt. The read bench (a command
+bench, benches/read.tcl) meters the analog blocks (vdd) and the pin drivers
+with the analog pins' charge (vdig) in the read with the RTL sequencer, and
+runs the flow's routed sequencer on the kit's standard-cell transistors
+through the same first read in its own run (benches/read_gates.sp), each
+output into an sg13g2_buf_1 like the rig's drivers and Q from a source that
+gives the latch's answers. That run reads the row out of DOUT right (own row
+sequencer_gates) and draws 120.3 uA; with 92.7 uA in the analog blocks and
+0.6 uA in the drivers the IP draws 213.6 uA. The two runs use ideal sources,
+so the sequencer's clock-edge current on a VDD shared with the analog blocks
+is in no bench; the datasheet asks for a low-impedance VDD at the IP. The
+clock tree on sg13g2_buf_2 and the selects from one window pair brought the
+sequencer down from 184 uA (notes/flow-clock-power.md).
 
 The disturbance row is missed at every corner after three recorded attempts
 (notes/disturbance-extracted.md) and stays on signoff/pending, which CI
-prints, with the sequencer's share of the supply current and the rbb stretch
-row. With that list the run ends SIGNOFF OPEN, which is not a sign-off: only
+prints, with the rbb stretch row and one finding in the logic
+(done_at_power_up: DONE can rise on a partial row when EN stays high through
+power-up; the datasheet requires EN low while VDD ramps, and a power-on reset
+is the fix). With that list the run ends SIGNOFF OPEN, which is not a sign-off: only
 SIGNOFF PASS is.
 
 ## 3. Tools
