@@ -172,8 +172,10 @@ of each mode:
 
     make read
 
-It exits non-zero while a row of the read bench is missed, after printing the
-bits. `make layout` writes the core's GDS to build/gds/efuse_core.gds.
+It also prints the row as the routed sequencer on the kit's transistors reads
+it out of DOUT, in the read bench's own run at tt that takes about 20 minutes
+of one core. It exits non-zero while a row of the read bench is missed, after
+printing the bits. `make layout` writes the core's GDS to build/gds/efuse_core.gds.
 
 The tests run with:
 
