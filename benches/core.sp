@@ -27,8 +27,10 @@ vben  pben  0 {vdd}
 vs0   ps0   0 pulse(0 {vdd} {t_first} 100p 100p {t_sel_fall-100p} 1)
 vdis  pdis  0 pulse({vdd} 0 {t_first+t_dis_fall} 100p 100p {t_dis_rise-t_dis_fall-100p} 1)
 vlclk plclk 0 pulse(0 {vdd} {t_first+t_lclk_rise} 100p 100p {t_lclk_fall-t_lclk_rise-100p} 1)
+* The 2k tap is on until the loop sets the taps, so that SENSE does not
+* float in the bench's first operating point.
 vts1  pts1  0 0
-vts2  pts2  0 0
+vts2  pts2  0 {vdd}
 vts5  pts5  0 0
 xb_ben  ben  pben  vdig 0 sg13g2_buf_1
 xb_s0   g0   ps0   vdig 0 sg13g2_buf_1

@@ -18,8 +18,10 @@
 * The burst, 10 mV at 100 MHz with a 20 ns decay, is put in series with the
 * SUB and n-well ties by altering the rig's sources. The input pair's own
 * well NWIN is tied to VNW in the core, so it sees the burst too.
+* The 2k tap is on until the loop sets the taps, so that SENSE does not
+* float in the bench's first operating point.
 vts1 pts1 0 0
-vts2 pts2 0 0
+vts2 pts2 0 {vdd}
 vts5 pts5 0 0
 
 .control

@@ -11,8 +11,10 @@
 .option noopiter
 
 * tap selects, set per search
+* The 2k tap is on until the loop sets the taps, so that SENSE does not
+* float in the bench's first operating point.
 vts1 pts1 0 0
-vts2 pts2 0 0
+vts2 pts2 0 {vdd}
 vts5 pts5 0 0
 
 * copy of the ladder's string, for each tap's resistance at this corner
