@@ -50,17 +50,17 @@ not run the sequencer itself takes its edges from it.
 ## 2. Results
 
 Every figure below was made by the clean-clone run of `.ci/run` on 2026-12-25
-(commit cda5d72, `signoff run` on signoff/core.toml and signoff/efuse.toml,
-empty HOME), unless the row says otherwise. The whole run took 32 minutes on
-8 cores and 199 CPU-minutes, on an otherwise idle machine: more than the
+(commit 16ff53b, `signoff run` on signoff/core.toml and signoff/efuse.toml,
+empty HOME), unless the row says otherwise. The whole run took 30 minutes on
+8 cores and 185 CPU-minutes on an otherwise idle machine, a little over the
 180 CPU-minutes that the project keeps for a 2-core machine. The routed
-sequencer's run in the read bench takes 19 of them, and the flip and offset
-searches over 40 samples at three corners about 124. The clean-clone run of
-the commit before (81d0d9b, before the searches skipped the operating
-point's failing first Newton run) took 237
-CPU-minutes; one of 9a475dc, with neither the sequencer's run nor that skip,
-took 164, so the machine's speed varied between those runs by a quarter or
-more. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V,
+sequencer's run in the read bench takes 18 of them, and the flip and offset
+searches over 40 samples at three corners about 116. The run of cda5d72
+(the same benches but for the first operating point of four of them) gave
+the same figures in 199 CPU-minutes; that of 81d0d9b, before the searches
+skipped the operating point's failing first Newton run, 237; one of 9a475dc,
+with neither the sequencer's run nor that skip, 164, so the machine's speed
+varied between runs by a quarter or more. The corners are tt (1.2 V, 25 C), ss_cold (1.08 V,
 0 C) and ff_hot (1.32 V, 105 C). Flip and offset rows are over 40 fixed-seed
 mismatch samples a corner, and the worst corner is given.
 

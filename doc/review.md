@@ -44,7 +44,7 @@ say scratch.
 |----|-------------------|----------|-------|
 | T1 | the benches read the latch 7 ns after its clock rises, while the sequencer captures Q 10 ns after; at ss_cold inputs under about 1.3 mV had not resolved, which set the offset sigma (1.33 mV, bimodal) and the flip's step bias | offset_sigma, flip rows, 10 ps flip reference | fixed: flip, offset, core and model benches read Q 0.5 ns before the capture edge (t_capture in benches/sequence.spice; notes/offset-sigma-extracted.md) |
 | T2 | the half-size input pair carries most of the offset at ff_hot (0.52 mV of 0.79 mV) | offset_sigma at ff_hot | fixed: the pair is back to 8 x 24u/0.54u a side, the input resistors stay at 10 kohm for the fuse current |
-| T3 | CI took 295 CPU-minutes, over what a 2-core machine gives it | the CI time in the README | the flip and offset searches take 6 bisection steps, the disturbance search two bursts in quadrature at two starts, and those benches start at the discharge's release from the settled select (notes/disturbance-extracted.md, benches/sequence.spice); the flip, offset, disturbance and model path decks skip the operating point's failing first Newton run (a tenth of each search). With the routed sequencer's run in the read bench CI took 199 CPU-minutes at cda5d72, still over 180 (README) |
+| T3 | CI took 295 CPU-minutes, over what a 2-core machine gives it | the CI time in the README | the flip and offset searches take 6 bisection steps, the disturbance search two bursts in quadrature at two starts, and those benches start at the discharge's release from the settled select (notes/disturbance-extracted.md, benches/sequence.spice); the flip, offset, disturbance and model path decks skip the operating point's failing first Newton run (a tenth of each search). With the routed sequencer's run in the read bench CI took 185 CPU-minutes at 16ff53b, a little over 180 (README) |
 | T4 | the sequencer alone drew about 184 uA at tt, more than the analog blocks (scratch run of the flow's netlist) | supply_current, which now holds the routed sequencer (read bench at tt) | fixed: clock tree on sg13g2_buf_2 and the selects from one window pair; the read bench runs the routed netlist on the kit's transistors at tt in its own run of the first read and adds it to the analog blocks and pin drivers (notes/flow-clock-power.md) |
 | T5 | in benches that start from the operating point, Q falls from the SR pair's balanced point to 1 when the latch clock rises, before the StrongARM decides, so an undecided latch would read as 1 | waveforms of the flip and core benches at tt (scratch copies; notes/bench-waveforms.md) | understood: the benches read Q after the decision (4 to 5.5 ns after the clock at tt, read 9.5 ns after it); offset_window checks its window's ends and latch_time times a rise from a held 0, so an undecided latch fails those rows; the offset and disturbance benches' waveforms are not read yet |
-| T6 | signoff notes that an operating point of the disturbance deck and one of the core bench converged only by ngspice's transient fallback at ss_cold, so a node may be unsettled (run cda5d72; the flip bench had the same note in the run before) | the note in the run's spec check | open: not examined yet; the disturbance row is pending anyway |
+| T6 | signoff notes that an operating point of the disturbance deck and one of the core bench converged only by ngspice's transient fallback at ss_cold, so a node may be unsettled (run cda5d72; the flip bench had the same note in the run before) | the note in the run's spec check; those operating points printed at ss_cold | fixed: it was each bench's first operating point, taken with no tap on and SENSE floating (149 mV), from which only the rail was read; the benches now start with the 2k tap on and converge by gmin stepping (notes/operating-point-convergence.md) |

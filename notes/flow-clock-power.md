@@ -34,11 +34,11 @@ on the kit's transistors through the same first read, in its own run
 (benches/read_gates.sp), with each output into an sg13g2_buf_1 like the
 rig's drivers and Q from a source that gives the latch's answers. That run
 reads the row out of DOUT (gate_errors, own row sequencer_gates) and prints
-idd_seq_ua; idd_avg_ua is the sum of the three. In the clean-clone run of cda5d72: 92.71 uA
+idd_seq_ua; idd_avg_ua is the sum of the three. In the clean-clone run of 16ff53b: 92.71 uA
 analog, 0.56 uA drivers, 120.34 uA sequencer, 213.60 uA in all, the row read
 right out of DOUT, the first latch clock 0.66 ns after the Q source expects
 it. The sequencer draws 4 uA more than in the run above, which had 20 fF
-loads and Q held low. Its run took 19 minutes of one core in that run. The
+loads and Q held low. Its run took 18 minutes of one core in that run. The
 deck alone takes KLU, trapezoidal integration and reltol 1e-3 (scratch runs
 of the same netlist: 115.92 uA at reltol 1e-4 against 115.99 uA at 1e-3,
 and less than half the time); at reltol 1e-4 with the default solver and
