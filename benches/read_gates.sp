@@ -18,8 +18,8 @@
 * quarter less time than the default solver. Trapezoidal integration took
 * 11 % less time than gear over the first 600 ns with the same figure
 * (107.49 against 107.44 uA), and without the 1 ns maximum step the run
-* took three times as long. Scratch runs at tt. This deck runs no .noise, which KLU
-* breaks (kit notes).
+* took three times as long. Scratch runs at tt. This deck runs no .noise,
+* which KLU breaks (kit notes).
 .option klu method=trap reltol=1e-3
 
 * first check read's select edge: EN's rise at 25 ns, two clocks of the
