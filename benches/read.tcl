@@ -38,8 +38,17 @@ proc main {} {
 
     # read path with the RTL sequencer, every corner
     set includes [list $kit_cells [file join $root blocks efuse_analog.spice] [file join $benches timing.spice]]
-    set rig [string map [list {$ROOT} $root] \
+    # d_cosim takes the sequencer through a link in the run folder: ngspice
+    # lowercases the deck's strings, so a path with capitals in it (as a
+    # temporary folder's may have) would not be found.
+    set link [file join $work efuse_seq.vvp]
+    file delete $link
+    file link -symbolic $link $sequencer
+    set rig [string map [list {$ROOT/build/efuse_seq.vvp} ./efuse_seq.vvp] \
         "[figures::body [file join $benches rig.spice]]\n[figures::body [file join $benches read_rig.spice]]"]
+    if {[string first {$ROOT} $rig] >= 0} {
+        error "read_rig.spice names a project path other than the sequencer's"
+    }
     set body "$rig\n[figures::body [file join $benches read.sp]]"
     set deck [figures::deck $work read "fuse row read, modes 00, 01 and 10" $includes $body]
     set read [figures::run $deck {errors ifuse_pk_ua idd_analog_ua idd_drive_ua} {tdone}]

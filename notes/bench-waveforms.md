@@ -1,4 +1,4 @@
-# Waveforms of the flip and core benches at the select and latch clock edges
+# Waveforms of the flip and core benches and the routed sequencer at the select and latch clock edges
 
 **Read.** Scratch copies of the flip bench (2k tap, F0 at 1940 and 2060 ohm,
 from the discharge's release) and of the core bench (2k tap, 500 ohm and
@@ -29,3 +29,12 @@ that never decides reads as 1 there. The offset bench checks both ends of its
 window and prints +-1000 when the path never decides, and the latency bench
 times the decision itself, so an undecided latch is not read as a 1 by the
 rows that would be moved by it.
+
+**The routed sequencer's run (read bench at tt).** A scratch copy of
+read_gates.sp, stopped at 650 ns, printed the clock, S0, S1, DIS, DISR, LCLK
+and the Q source every nanosecond through F0's read (a blown fuse). S0 rises
+0.7 ns after the clock edge at 560 ns, DIS and DISR fall at 570.5 ns, LCLK
+rises at 590.6 ns and the Q source 0.5 ns after it, DIS and DISR rise at the
+capture edge (600.5 ns), S0 falls at 610.6 ns, LCLK and Q fall at 630.6 ns
+and S1 rises at 640.7 ns: every edge within 0.7 ns of benches/timing.spice,
+and Q valid across the capture edge.
