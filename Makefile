@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 BUILD    := build
 
-.PHONY: all rtl layout read logic rules datasheet flow gates test-flow-netlist test test-datasheet test-flow test-seq test-cosim test-generated test-model test-logic test-rules clean
+.PHONY: all rtl layout read supply logic rules datasheet flow gates test-flow-netlist test test-datasheet test-flow test-seq test-cosim test-generated test-model test-logic test-rules clean
 
 # The routed sequencer's transistor netlist is part of the build: the read
 # bench runs it at tt for the whole IP's supply.
@@ -30,13 +30,23 @@ $(BUILD)/gds/efuse_core.gds: layout/efuse_core.py | $(BUILD)
 	mkdir -p $(BUILD)/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/efuse_core.py -rd out=$@
 
-# fuse row read at typical, every mode, then the routed sequencer's own run
-# of the first read for the whole IP's supply (some 30 CPU-minutes in all)
-# The bits are printed even when a row of the bench is missed; the exit
-# status still reports the miss.
-read: rtl gates
+# fuse row read at typical, every mode, with the RTL sequencer
+# The bits are printed even when the read goes wrong; the exit status
+# reports wrong bits.
+READ_LOGS   = $(BUILD)/signoff/efuse.sim.row/spec/row/tt/*.log
+SUPPLY_LOGS = $(BUILD)/signoff/efuse.sim.read/spec/read/tt/*.log
+
+read: rtl layout
+	@status=0; signoff sim signoff/efuse.toml row --corner tt || status=$$?; \
+	grep -h '^mode' $(READ_LOGS) || status=1; \
+	grep -qx 'errors = 0.000000e+00' $(READ_LOGS) || status=1; \
+	exit $$status
+
+# the whole IP's supply at typical: the same read, then the routed sequencer
+# on the kit's transistors through its first read (some 30 CPU-minutes)
+supply: rtl layout gates
 	@status=0; signoff sim signoff/efuse.toml read --corner tt || status=$$?; \
-	grep -h '^mode\|^gates' $(BUILD)/signoff/efuse.sim.read/spec/read/tt/*.log || status=1; \
+	grep -h '^mode\|^gates\|^idd\|^gate_errors' $(SUPPLY_LOGS) || status=1; \
 	exit $$status
 
 # tests

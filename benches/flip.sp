@@ -3,12 +3,13 @@
 * ------------------------------------------------------------
 .param iref_ua=10
 .param t_first=-10n                 ; from the discharge's release, column selected
-* The operating point's first Newton run never converges in this deck (100
-* iterations lost before dynamic gmin stepping finds the point): it is
-* skipped, which takes a tenth off each search with the same figures to six
-* digits (flip, offset and disturbance decks of one sample at tt, scratch
-* runs).
-.option noopiter
+* The operating point's first Newton run never converges in this deck, and
+* dynamic gmin stepping then takes some 230 iterations: both are skipped,
+* and source stepping finds the point in about 120, so a search takes about
+* a seventh less CPU. The figures moved only at the bisection's last step:
+* two offsets of 40 at tt by one step, nothing in 21 scratch flip and offset
+* decks or the model bench at tt (notes/ci-time.md).
+.option noopiter gminsteps=0
 .include rig.spice
 .include sequence.spice
 

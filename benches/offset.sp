@@ -3,12 +3,13 @@
 * ------------------------------------------------------------
 .param iref_ua=10
 .param t_first=-10n                 ; from the discharge's release, column selected
-* The operating point's first Newton run never converges in this deck (100
-* iterations lost before dynamic gmin stepping finds the point): it is
-* skipped, which takes a tenth off each search with the same figures to six
-* digits (flip, offset and disturbance decks of one sample at tt, scratch
-* runs).
-.option noopiter
+* The operating point's first Newton run never converges in this deck, and
+* dynamic gmin stepping then takes some 230 iterations: both are skipped,
+* and source stepping finds the point in about 120, so a search takes about
+* a seventh less CPU. The figures moved only at the bisection's last step:
+* two offsets of 40 at tt by one step, nothing in 21 scratch flip and offset
+* decks or the model bench at tt (notes/ci-time.md).
+.option noopiter gminsteps=0
 .include rig.spice
 .include sequence.spice
 
@@ -27,8 +28,8 @@ let high = 0
 let mid = 0
 let step = 0
 let rail = 0
-let qlow = 0
-let qhigh = 0
+let seen_low = 0
+let seen_high = 0
 let vos_mv = 0
 save v(q) v(vdd) v(xdut.blsc) v(xdut.xcore.sense)
 alter rf0 = 2k
@@ -42,48 +43,58 @@ meas tran vsense find v(xdut.xcore.sense) at=$&t_latch
 let centre = vsense - vbls
 let const.centre = centre
 
-* window of +-5 mV about the centre, both ends checked first
-* A latch that never fires, or an offset outside the window, would otherwise
-* return an edge of the window as the flip point.
+* window of +-5 mV about the centre
+* A latch that never fires, or an offset outside the window, would return
+* an edge of the window as the flip point, so an end that no decision of
+* the bisection bounds is checked once the bisection is done: a bisection
+* that decided only 0 must see 1 at the high end, one that decided only 1
+* must see 0 at the low end. Where both decisions were seen, they bound
+* the flip inside the window, as the checks of both ends would.
 let const.low = centre - 5m
 let const.high = centre + 5m
-alter vf0 dc = $&low
-tran 50p $&t_stop 0 1n
-meas tran qread find v(q) at=$&t_capture
-let const.qlow = qread
-alter vf0 dc = $&high
-tran 50p $&t_stop 0 1n
-meas tran qread find v(q) at=$&t_capture
-let const.qhigh = qread
+let const.seen_low = 0
+let const.seen_high = 0
 
-if qlow lt rail/2
-  if qhigh gt rail/2
-    * bisection, 6 steps: 156 uV, a quarter of the sigma judged
-    let const.step = 0
-    while step lt 6
-      let const.mid = (low+high)/2
-      alter vf0 dc = $&mid
-      tran 50p $&t_stop 0 1n
-      meas tran qread find v(q) at=$&t_capture
-      if qread gt rail/2
-        let const.high = mid
-      else
-        let const.low = mid
-      end
-      let const.step = step + 1
-    end
-
-    * offset at the decision instant
-    * The meter source moves BLS one for one, so the flip point's BLS is
-    * the centre run's plus the source.
-    let const.vos_mv = 1000*((low+high)/2 - centre)
+* bisection, 6 steps: 156 uV, a quarter of the sigma judged
+let const.step = 0
+while step lt 6
+  let const.mid = (low+high)/2
+  alter vf0 dc = $&mid
+  tran 50p $&t_stop 0 1n
+  meas tran qread find v(q) at=$&t_capture
+  if qread gt rail/2
+    let const.high = mid
+    let const.seen_high = 1
   else
+    let const.low = mid
+    let const.seen_low = 1
+  end
+  let const.step = step + 1
+end
+
+* offset at the decision instant
+* The meter source moves BLS one for one, so the flip point's BLS is
+* the centre run's plus the source.
+let const.vos_mv = 1000*((low+high)/2 - centre)
+if seen_high eq 0
+  let const.mid = centre + 5m
+  alter vf0 dc = $&mid
+  tran 50p $&t_stop 0 1n
+  meas tran qread find v(q) at=$&t_capture
+  if qread lt rail/2
     echo "offset: no decision of 1 at the window's high end"
     let const.vos_mv = 1000
   end
-else
-  echo "offset: no decision of 0 at the window's low end"
-  let const.vos_mv = -1000
 end
-print qlow qhigh vos_mv
+if seen_low eq 0
+  let const.mid = centre - 5m
+  alter vf0 dc = $&mid
+  tran 50p $&t_stop 0 1n
+  meas tran qread find v(q) at=$&t_capture
+  if qread gt rail/2
+    echo "offset: no decision of 0 at the window's low end"
+    let const.vos_mv = -1000
+  end
+end
+print vos_mv
 .endc

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------
 # read.tcl   fuse row read; at tt, the whole IP's supply
 # ------------------------------------------------------------
-# usage (from the project root, under signoff): tclsh benches/read.tcl
+# usage (from the project root, under signoff): tclsh benches/read.tcl [row]
 #
 # At every corner the read path, with the RTL sequencer in Icarus, reads
 # the row in modes 00, 01 and 10 (read.sp) and meters the analog blocks
@@ -13,11 +13,16 @@
 # window. The two runs are split because the gate-level sequencer beside
 # the analog path takes over an hour of CPU for one row; the sequencer's
 # outputs are digital and keep the RTL's edges, which the gate run checks
-# by reading the row out of DOUT.
+# by reading the row out of DOUT. With the argument row, the bench stops
+# after the RTL sequencer's read at every corner: that is the main job's
+# read of the three modes (make read), a few minutes of one core.
 
 source [file join [file dirname [info script]] figures.tcl]
 
-proc main {} {
+proc main {mode} {
+    if {$mode ni {whole row}} {
+        error "unknown argument $mode (row, or none)"
+    }
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
@@ -55,7 +60,7 @@ proc main {} {
     foreach name {errors ifuse_pk_ua idd_analog_ua idd_drive_ua} {
         puts [format "%s = %.6e" $name [dict get $read $name]]
     }
-    if {$::env(SIGNOFF_CORNER) ne "tt"} {
+    if {$mode eq "row" || $::env(SIGNOFF_CORNER) ne "tt"} {
         return
     }
 
@@ -74,7 +79,11 @@ proc main {} {
     puts [format "idd_avg_ua = %.6e" $total]
 }
 
-if {[catch {main} message]} {
+if {$argc > 1} {
+    puts stderr "read: one argument at most (row)"
+    exit 1
+}
+if {[catch {main [expr {$argc ? [lindex $argv 0] : "whole"}]} message]} {
     puts stderr "read: $message"
     exit 1
 }

@@ -3,12 +3,13 @@
 * ------------------------------------------------------------
 .param iref_ua=10
 .param t_first=-10n                 ; from the discharge's release, column selected
-* The operating point's first Newton run never converges with this rig (100
-* iterations lost before dynamic gmin stepping finds the point): it is
-* skipped, which takes a tenth off each search with the same figures to six
-* digits (flip, offset and disturbance decks of one sample at tt, scratch
-* runs).
-.option noopiter
+* The operating point's first Newton run never converges with this rig, and
+* dynamic gmin stepping then takes some 230 iterations: both are skipped,
+* and source stepping finds the point in about 120, so a search takes about
+* a seventh less CPU. The figures moved only at the bisection's last step:
+* two offsets of 40 at tt by one step, nothing in 21 scratch flip and offset
+* decks or the model bench at tt (notes/ci-time.md).
+.option noopiter gminsteps=0
 
 * tap selects, set per search
 * The 2k tap is on until the loop sets the taps, so that SENSE does not
