@@ -8,11 +8,16 @@
 * rails
 * The standard cells run from their own source, so that vdd carries the
 * analog blocks' current alone. SUB and the n-well ties carry a source each,
-* silent here, that the disturbance bench alters into its burst.
-vdd   vdd  0 {vdd}
-vdig  vdig 0 {vdd}
-vsub  sub  0 dc 0 sin(0 0 100meg 0 5e7)
-vnw   vnw  vdd dc 0 sin(0 0 100meg 0 5e7)
+* silent here, that the disturbance bench alters into its burst. ngspice
+* holds a sine of nonzero phase at its starting value before its delay, so
+* a step source in series (vsubh, vnwh) cancels that level until the burst
+* starts.
+vdd   vdd  0    {vdd}
+vdig  vdig 0    {vdd}
+vsub  sub  subh dc 0 sin(0 0 100meg 0 5e7)
+vsubh subh 0    dc 0 pwl(0 0 1 0)
+vnw   vnw  vnwh dc 0 sin(0 0 100meg 0 5e7)
+vnwh  vnwh vdd  dc 0 pwl(0 0 1 0)
 iref  vdd  iref {iref_ua*1u}
 riref vdd  iref 10meg
 

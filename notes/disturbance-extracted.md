@@ -18,9 +18,13 @@ unequally on the two inputs (SENSE 21 fF, BLS 15 fF, from the extraction), and
 the half-size pair has less gain, so the same burst refers to a larger input.
 The path split has not been run on the extracted core.
 
-**State.** The row stays on the pending list. Next steps: match SENSE's and
-BLS's capacitance to SUB in the layout, and a filtered tie for the pair's own
-well with its junction to SUB modelled.
+**State.** The figures above are the burst's modulation of a fixed fuse's
+signal, which vanishes at the flip point, not the shift of the decision
+threshold (R22). The row is now measured as that shift and is met at every
+corner, 0.18 to 0.19 mV on the extracted core, with no bit changed by the
+burst (notes/disturbance-threshold.md). Matching SENSE's and BLS's
+capacitance to SUB in the layout and a filtered tie for the pair's own well
+remain ways to lower it further.
 
 **Later, the bench's search.** The bench took the peak over eight burst
 starts 1.25 ns apart, 87 transients a corner. It now takes, at each of two

@@ -23,3 +23,14 @@ reverse bias is meant to weaken.
 half-size input pair, the rbb bench gave +0.66 dB at tt (schematic,
 `signoff sim signoff/efuse.toml rbb --corner tt`): the reverse-biased well now
 helps a little, still short of the stretch row's 3 dB.
+
+**Measured as the threshold's shift.** The rbb bench now measures each
+path as the disturbance bench does (notes/disturbance-threshold.md): the flip
+point of a 2 kohm fuse on its meter source, quiet and under sine and cosine
+bursts from 5 and 1 ns before the decision, both paths' searches side by
+side in each transient and each ending on a 6.25 uV window. At tt (schematic,
+`signoff sim signoff/efuse.toml rbb --corner tt`) the peak over phase and
+starts was 93 uV with the well at VNW against 111 uV with the well tied to
+the sources: +1.50 dB, still short of the stretch row's 3 dB. The run took
+58 CPU-seconds (34 transients) against 94 for the old bench, whose
+transients had run at 20 ps steps.
