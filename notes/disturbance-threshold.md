@@ -161,7 +161,8 @@ one thread, on the shared machine:
 The old and new benches at tt ran side by side (1.31 times); the new
 bench's ss_cold and ff_hot runs ran side by side with each other, the old
 bench's earlier under another load, and the old bench alone at tt took 83 to
-114 s over the day. Each transient costs about as much as one of the old
+114 s over the day. A last run of each corner, printing the same figures,
+took 116, 108 and 114 s with another run beside it. Each transient costs about as much as one of the old
 bench's (29.5 ns at a 1 ns maximum step against 31 ns at 200 ps). The bench
 stays small by its narrow windows (a 50 uV stride from the quiet point finds
 most burst windows in one or two runs, with no bisection after), two starts,
