@@ -52,36 +52,40 @@ vnwh) that cancels that level until the burst starts, so every burst is zero
 before its start. On the 5k tap at tt the cosine's shift was -81, +97 and
 -19 uV (starts 10, 5 and 1 ns before the decision) with the burst zero before
 its start, and -194, +44 and +69 uV with SUB and VNW held 10 mV off until it
-(scratch runs of the search below, 12.5 uV).
+(scratch runs of the search below with the SR pair free, 12.5 uV).
 
 ## Burst starts
 
 A scratch deck of the same search with a 12.5 uV bisection and the quiet
-point to 15 uV or better (extracted core, nominal, F0 at the nominal tap)
-gave the peak over phase below, in uV, for starts from 15 ns before the
-decision (the latch clock's rise) to 4 ns into the evaluation.
+point to 15 uV or better (extracted core, nominal, F0 at the nominal tap, Q
+held at 0 through the operating point as in the bench) gave the peak over
+phase below, in uV, for starts from 10 ns before the decision (the latch
+clock's rise) to 1 ns into the evaluation.
 
-| corner, tap | 15 | 12.5 | 10 | 7.5 | 5 | 2.5 | 1 | 0 | -1 | -2.5 | -4 |
-|-------------|----|------|----|-----|---|-----|---|---|----|------|----|
-| tt 1k      | 19 | 31  | 42  | 36  | 42  | 51  | 19 | 21 | 19 | 4 | 4  |
-| tt 2k      | 44 | 63  | 71  | 69  | 86  | 71  | 35 | 38 | 22 | 4 | 4  |
-| tt 5k      | 81 | 99  | 101 | 129 | 153 | 87  | 71 | 80 | 32 | 9 | 9  |
-| ss_cold 1k | 34 | 39  | 55  | 56  | 56  | 68  | 63 | 42 | 4  | 4 | 13 |
-| ss_cold 2k | 49 | 60  | 92  | 106 | 97  | 114 | 72 | 35 | 22 | 9 | 9  |
-| ss_cold 5k | 57 | 103 | 126 | 135 | 181 | 148 | 76 | 44 | 54 | 9 | 9  |
-| ff_hot 1k  | 31 | 31  | 40  | 44  | 56  | 41  | 36 | 44 | 9  | 9 | 9  |
-| ff_hot 2k  | 49 | 60  | 76  | 76  | 89  | 64  | 80 | 58 | 9  | 9 | 9  |
-| ff_hot 5k  | 94 | 94  | 117 | 153 | 150 | 128 | 136 | 90 | 4 | 4 | 4  |
+| corner, tap | 10 | 7.5 | 5 | 2.5 | 1 | -1 |
+|-------------|----|-----|---|-----|---|----|
+| tt 1k      | 33  | 33  | 48  | 45  | 19  | 19 |
+| tt 2k      | 72  | 79  | 78  | 69  | 33  | 33 |
+| tt 5k      | 116 | 131 | 149 | 94  | 76  | 32 |
+| ss_cold 1k | 55  | 56  | 56  | 68  | 63  | 4  |
+| ss_cold 2k | 92  | 106 | 97  | 114 | 72  | 22 |
+| ss_cold 5k | 117 | 135 | 181 | 159 | 71  | 54 |
+| ff_hot 1k  | 36  | 44  | 56  | 41  | 36  | 9  |
+| ff_hot 2k  | 76  | 87  | 89  | 64  | 80  | 9  |
+| ff_hot 5k  | 117 | 153 | 144 | 122 | 136 | 4  |
 
 The threshold moves most for starts 2.5 to 7.5 ns before the decision, and
 little for bursts that start once the latch evaluates: its regeneration is
 done before they build up. Of the starts 10, 5 and 1 ns before the decision
 and 1 ns into the evaluation, the largest at every tap and corner came from
-5 or 1 ns before (the 10 ns start ties the 5 ns one on the 1k tap at tt).
-The bench therefore takes those two starts, and a burst from 1 ns before
-still rings through the whole evaluation. The 5k tap moves most at every
-corner. With a 200 ps maximum step in place of 1 ns, the quiet point on the
-5k tap at tt was the same and the shifts moved by at most 12 uV.
+5 or 1 ns before. The bench therefore takes those two starts, and a burst
+from 1 ns before still rings through the whole evaluation. The 5k tap moves
+most at every corner. An earlier study with the SR pair free (see
+Waveforms) also took starts 15, 12.5 and 0 ns before the decision and 2.5
+and 4 ns into the evaluation; at no tap or corner did they move the threshold
+more than the largest of the starts above (at most 94 uV, 15 ns before on the
+5k tap at ff_hot). With a 200 ps maximum step in place of 1 ns, the quiet
+point on the 5k tap at tt was the same and the shifts moved by at most 12 uV.
 
 ## Figures
 
@@ -113,11 +117,11 @@ The row's figures follow.
 
 The bench's shifts land on odd multiples of 25 uV, since each burst's
 window is a 50 uV stride from the quiet point, so a shift near zero reads
-25 uV and its peak over phase 35 uV. The 5k tap's peaks lie within 40 uV of
-the study above (153, 181 and 150 uV there). Earlier states of the bench,
-with other strides, read 0.106, 0.177 and 0.146 mV at the three corners from
-the same circuit: the figure moves within its resolution, far inside the
-1 mV limit.
+25 uV and its peak over phase 35 uV. The 5k tap's peaks 5 ns before the
+decision lie within 50 uV of the study above (149, 181 and 144 uV there).
+Earlier states of the bench, with other strides and the SR pair free, read
+0.106, 0.177 and 0.146 mV at the three corners from the same circuit: the
+figure moves within its resolution, far inside the 1 mV limit.
 
 ## Waveforms
 
