@@ -1,0 +1,43 @@
+# CI time over what a 2-core machine gives it
+
+**Seen.** `.ci/run` took 198 CPU-minutes in a fresh clone (review of the
+drawn core, R28) and 185 in the README's run of 16ff53b, against the 180
+that a 2-core machine gives it within its 120-minute limit. A sign-off run
+of efuse.toml at 103dc4c on this machine, beside other simulations, took
+188 CPU-minutes (`/usr/bin/time signoff run signoff/efuse.toml`). By the
+wall time that each run folder took, the flip searches were about 38 % of
+it, the offset searches 24 %, the three reads with the RTL sequencer 13 %,
+the routed sequencer's run 10 % and the model bench 5 %.
+
+**Cause.** Each step of a search is a transient with its own operating
+point. In the flip deck the operating point took some 290 Newton
+iterations against about 600 for the 30 ns transient (ngspice's rusage, one
+sample at tt): the first Newton run is skipped already, and dynamic gmin
+stepping then spent some 230 of them.
+
+**Fix.**
+
+| change | where | saving |
+|--------|-------|--------|
+| gmin stepping skipped as well (`.option noopiter gminsteps=0`): source stepping finds the point in about 120 iterations | flip, offset and model path decks | about 14 % of a flip sample, 7 % of an offset sample (CPU time of the 9 flip and 12 offset scratch decks below, on a machine shared with other runs) |
+| the offset window's ends checked only where no decision of the bisection bounds them | offset deck | 2 of 9 transients a sample |
+
+The same 21 scratch decks (flip samples 2 to 4 and offset samples 0 and 2
+to 4 at every corner, from the sign-off run of 103dc4c) gave the same figures with source
+stepping as with gmin stepping. The offset bench's 40 samples at tt gave
+the same offsets but two, each one bisection step (156 uV) away, where the
+flip point lies on a step's edge: the sigma went from 0.48887 to
+0.48925 mV. The model bench at tt gave the same figures to the last digit
+printed. Checking the window's ends after the bisection gives the same
+figure for every sample whose flip lies inside the window, since the
+bisection's steps are the same; a latch that never decides still prints
++-1000 mV (the planted fault discharge_inverted).
+
+**Tried and left out.**
+
+| try | result |
+|-----|--------|
+| pins that hold one level through a search (S3 to S15, TS1, TS2, TS5, BEN) driven from their source through 1 kohm, the output resistance of an sg13g2_buf_1 (978 ohm low, 1.74 kohm high at tt), instead of through the buffer | 35 % less CPU a flip sample, but the flips moved by one step at two taps of one sample at tt, and by one step in 6 of the 9 scratch flip decks (every one at ff_hot and tt) with S3 to S15 alone held: the buffers' drive on BEN, the tap selects and the unused selects reaches the sensed path |
+| guesses (.nodeset) on the buffers' inner nodes | no fewer iterations with the first Newton run skipped |
+| the first Newton run with 300 or 500 iterations | more iterations in all |
+| Q held at 0 through the operating point (.ic, as the disturbance deck does) | the same figures in 6 flip and offset decks, one at each corner; not kept |
