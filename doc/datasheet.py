@@ -507,7 +507,7 @@ def write(args, configs, judged, samples, modes, timing, command):
         "",
         "Pegmar reads one 16-fuse row of a processor's repair and ID fuse bank on IHP SG13G2 "
         "sg13_lv devices, from 1.08 to 1.32 V and 0 to 105 C. An intact fuse is 500 ohm and a "
-        "blown fuse 10 kohm or more. A PMOS mirror forces 15 uA into the selected fuse and into "
+        "blown fuse 10 kohm or more. A cascoded PMOS mirror forces 15 uA into the selected fuse and into "
         "an rppd reference ladder, a PMOS-input preamplifier compares the two, and a StrongARM "
         "latch decides. The preamplifier's input pair sits in its own n-well at reverse body bias. "
         "The bits shift out serially, fuse 0 first, followed by a done flag.",

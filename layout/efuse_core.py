@@ -432,71 +432,118 @@ def rstack(top, items, x0, y0, pitch=2.0):      # pitch 2.0: Sal.b 0.42
 
 # ------------------------------------------------------------
 # mirror: rows, bottom to top: substrate tap, NMOS input mirror with the
-# enable parts, the PMOS unit row in one NWell (dummy F R R M F F R dummy,
-# IOF and IOR on one centroid with the master), the rppd units along x.
+# enable parts and the cascode bias sink, the PMOS unit row and the cascode
+# row in one NWell (dummy M F R R M F F R M dummy in both, each cascode over
+# its unit), the rppd units along x.
+def align(row, ref, pairs):
+    """Place row's devices on the Activ centres of ref's; pairs: {name: ref name}."""
+    def centre(dv):
+        return dv["cell"].bbox_per_layer(layer("Activ")).center().x * 0.001
+    at = {dv["name"]: dv["x"] + centre(dv) for dv in ref.devs}
+    for dv in row.devs:
+        if dv["name"] in pairs:
+            dv["x"] = at[pairs[dv["name"]]] - centre(dv)
+    row.right = max(dv["x"] + dv["cell"].bbox_per_layer(layer("Activ")).right * 0.001
+                    for dv in row.devs)
+
+
 def draw_mirror():
     top = layout.create_cell("mirror")
 
-    # NMOS: enable inverter, input short, the L=8u input mirror side by side
+    # NMOS: enable inverter, input short, the L=8u input mirror side by side,
+    # the cascode bias sink and its switches
     nrow = [("xinvn", nmos("0.5u", "0.13u"), "BENB", "BEN", "VSS"),
             ("xoffn", nmos("1u", "0.13u"), "IREF", "BENB", "VSS"),     # shorts the input diode
+            ("xoffc", nmos("0.5u", "0.13u"), "PCAS", "BENB", "VSS"),   # cascodes on with BEN low
+            ("xswc", nmos("1u", "0.13u"), "DB", "BEN", "PCAS"),        # closes the bias diode
             "|",
             ("xnpb", nmos("4u", "8u", 2), "PBIAS", "IREF", "VSS"),     # 10 uA to the PBIAS unit
             ("xnin", nmos("4u", "8u", 2), "IREF", "IREF", "VSS"),      # 10 uA input diode
-            ("xnm", nmos("2u", "8u"), "PM", "IREF", "VSS")]            # 5 uA to the master
+            ("xnm", nmos("6u", "8u", 3), "PM", "IREF", "VSS"),         # 15 uA to the master
+            ("xnb", nmos("2u", "8u"), "DB", "IREF", "VSS")]            # 5 uA to the cascode bias
 
     # PMOS units, 16u/2u in four 4 um fingers; an ntap between every two
-    # units keeps P+ within 20 um of a tie (LU.a) and each unit's surround alike
+    # units keeps P+ within 20 um of a tie (LU.a) and each unit's surround alike.
+    # M, F and R on one centroid, F and R mirror images of each other.
     unit = pmos("16u", "2u", 4)
+    cas = pmos("16u", "0.5u", 4)
     tap = ("ntap1", dict(w="1u", l="4u"))
-    order = [("xpdl", "VDD", "VDD", "VDD"), ("xpf1", "IOF", "PM", "SF"),
-             ("xpr1", "IOR", "PM", "SR"), ("xpr2", "IOR", "PM", "SR"),
-             ("xpm", "PM", "PM", "SM"),                                 # master, centre
-             ("xpf2", "IOF", "PM", "SF"), ("xpf3", "IOF", "PM", "SF"),
-             ("xpr3", "IOR", "PM", "SR"), ("xpdr", "VDD", "VDD", "VDD")]  # F 1,5,6 and R 2,3,7
+    order = [("dl", "VDD", "VDD", "VDD"), ("m1", "PM", "DM", "SM"), ("f1", "IOF", "DF", "SF"),
+             ("r1", "IOR", "DR", "SR"), ("r2", "IOR", "DR", "SR"),
+             ("m2", "PM", "DM", "SM"),                                  # centre
+             ("f2", "IOF", "DF", "SF"), ("f3", "IOF", "DF", "SF"),
+             ("r3", "IOR", "DR", "SR"), ("m3", "PM", "DM", "SM"),
+             ("dr", "VDD", "VDD", "VDD")]                               # F 2,6,7 R 3,4,8 M 1,5,9
     prow = [("nt0", tap, "VNW", None, "VNW")]
-    for k, (name, d, g, s) in enumerate(order):
-        prow += [(name, unit, d, g, s), ("nt%d" % (k + 1), tap, "VNW", None, "VNW")]
+    crow = [("ct0", tap, "VNW", None, "VNW")]
+    pairs = {"ct0": "nt0"}
+    for k, (name, out, d, s) in enumerate(order):
+        g = "VDD" if name[0] == "d" else "PM"
+        prow += [("xp" + name, unit, d, g, s), ("nt%d" % (k + 1), tap, "VNW", None, "VNW")]
+        if name[0] == "d":                                              # dummy cascode, off
+            crow += [("xc" + name, cas, "VDD", "VDD", "VDD")]
+        else:
+            crow += [("xc" + name, cas, out, "PCAS", d)]
+        crow += [("ct%d" % (k + 1), tap, "VNW", None, "VNW")]
+        pairs.update({"xc" + name: "xp" + name, "ct%d" % (k + 1): "nt%d" % (k + 1)})
     prow += ["|",
              ("xpb", pmos("8u", "4u"), "PBIAS", "PBIAS", "VDD"),      # unit shared with the preamp tail
              ("xoffb", pmos("1u", "0.13u"), "PBIAS", "BEN", "VDD"),
              ("xoffm", pmos("1u", "0.13u"), "PM", "BEN", "VDD"),
              ("xinvp", pmos("1u", "0.13u"), "BENB", "BEN", "VDD"),
-             ("nt10", tap, "VNW", None, "VNW")]
+             ("nt12", tap, "VNW", None, "VNW")]
+    bias = [("xpcb", cas, "DB", "PCAS", "SB"),                         # cascode copy at 5 uA
+            ("xdec", pmos("16u", "4u", 4), "VDD", "PCAS", "VDD"),      # PCAS decap to VDD
+            ("ct12", tap, "VNW", None, "VNW")]
 
-    rows = [None, Row(nrow, x0=30.0), Row(prow, x0=1.0), Row([])]
-    width = max(r.right for r in rows[1:3]) + 1.0
+    rows = [None, Row(nrow, x0=30.0), Row(prow, x0=1.0), Row(crow, x0=1.0), Row([])]
+    align(rows[3], rows[2], pairs)
+    rest = Row(bias, x0=rows[3].right + GROUP)
+    rows[3].devs += rest.devs
+    rows[3].right = rest.right
+    width = max(r.right for r in rows[1:4]) + 1.0
     rows[0] = Row([("sub", ("ptap1", dict(w="%.2fu" % width, l="0.6u")), "SUB", None, "SUB")], x0=0.0)
+    # BL's track and column stay off PM and FORCE's (VDD between IOF and IOR),
+    # and '-' keeps PM a slot away from the n-well tie's track
     chans = [Channel(["SUB", "BEN", "BENB", "IREF"]),
-             Channel(["VSS", "BENB", "IREF", "PBIAS", "PM", "PBIAS", "BEN", "VDD"]),
-             Channel(["VNW", "VDD", "SM", "SF", "SR", "PM", "IOF", "IOR", "PBIAS", "BENB",
-                      "SM1", "SM2", "SUB"])]
-    stack(rows[:3], chans[:2])
-    chans[2].y0 = rows[2].top()
+             Channel(["VSS", "BENB", "IREF", "DB", "PCAS", "PBIAS", "PM", "PBIAS", "BEN", "VDD"]),
+             Channel(["VNW", "SM", "SR", "SF", "DF", "VDD", "DR", "DM", "PM", "BENB", "PBIAS",
+                      "PCAS", "VDD"]),
+             Channel(["VNW", "-", "PM", "DM", "DF", "IOF", "VDD", "IOR", "DR", "SR", "SF", "SM",
+                      "VDD", "DB", "SB", ("SB1", "SB2"), ("SB3", "SB4"), ("SB5",), "SUB"])]
+    stack(rows[:4], chans[:3])
+    chans[3].y0 = rows[3].top()
 
-    # rppd units, 13.3 kohm each: dummy, m1, f, m2, r, m3, dummy (right, left)
+    # rppd units, 13.3 kohm each: dummy, bias 1-3, f, m, r, bias 4-6, dummy
+    # (right, left); the bias chain turns at alternate ends
     res = rppd("1u", "51u")
     rrow = [("xrdb", res, "SUB", "SUB"),
-            ("xrm1", res, "VDD", "SM1"),
+            ("xrb1", res, "VDD", "SB1"),
+            ("xrb2", res, "SB2", "SB1"),
+            ("xrb3", res, "SB2", "SB3"),
             ("xrf", res, "VDD", "SF"),
-            ("xrm2", res, "SM2", "SM1"),                # f and r both between master units
+            ("xrm", res, "VDD", "SM"),                 # f and r on either side of m
             ("xrr", res, "VDD", "SR"),
-            ("xrm3", res, "SM2", "SM"),
+            ("xrb4", res, "SB4", "SB3"),
+            ("xrb5", res, "SB4", "SB5"),
+            ("xrb6", res, "SB", "SB5"),
             ("xrdt", res, "SUB", "SUB")]
     units = [dv for dv in rows[2].devs if dv["name"] in ("xpdl", "xpdr")]
     xmid = (units[0]["x"] + units[1]["x"] + 9.82) / 2
-    ystack = chans[2].last() + 1.2
+    ystack = chans[3].last() + 1.2
     drops, ytop = rstack(top, rrow, xmid - 25.5, ystack)
-    rows[3].y = ytop
+    rows[4].y = ytop
 
-    for r in rows[:3]:
+    for r in rows[:4]:
         r.draw(top)
-    nwell(top, rows[2])
+    nwell(top, rows[2])                                 # one well over both PMOS rows
+    nwell(top, rows[3])
+    box(top, "NWell", 0.4, rows[2].y, max(rows[2].right, rows[3].right) + 0.6, rows[3].y)
     ports = {"IREF": "bottom", "BEN": "bottom", "VSS": "bottom", "SUB": "bottom",
              "IOF": "top", "IOR": "top", "PBIAS": "top", "VDD": "top", "VNW": "top"}
     PORTS["mirror"] = wire(top, rows, chans, ports, top.bbox().bottom * 0.001, ytop,
-         drops=[(2, net, x, y) for net, x, y in drops],
-         near={"IOF": xmid, "IOR": xmid + COL})             # side by side, top centre
+         drops=[(3, net, x, y) for net, x, y in drops],
+         near={"IOF": xmid, "VDD": xmid + COL, "IOR": xmid + 2 * COL})   # top centre, VDD between
     return top
 
 

@@ -3,8 +3,8 @@
 Pegmar reads the repair and ID fuse bank of a processor on IHP SG13G2
 (sg13_lv devices, 1.08 to 1.32 V, 0 to 105 C). For each fuse of a 16-fuse row it
 decides intact (0) or blown (1), and it gives the production tester two
-margin-read modes. A PMOS mirror with rppd source degeneration forces 15 uA
-into the selected fuse and into an rppd reference ladder. A PMOS-input
+margin-read modes. A cascoded PMOS mirror with rppd source degeneration
+forces 15 uA into the selected fuse and into an rppd reference ladder. A PMOS-input
 preamplifier compares the two, and a StrongARM latch decides 30 ns after each
 select edge. The input pair of the preamplifier sits in its own n-well held at
 reverse body bias, which lowers gmb/gm so that less substrate and well noise

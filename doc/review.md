@@ -34,6 +34,7 @@ of a deck that is not kept in the project.
 | R19 | wire loads to VSS on one side | disturb | fixed: every estimated wire load goes to SUB; the drawn core's come from extraction |
 | R20 | flip decisions biased by the step | flip nominal at 10 ps against the bench | met: with Q read at the capture edge (T1) the bench (1 ns maximum step) and 10 ps steps give the same flips at every tap and corner to the bisection's 1.25 % step (scratch runs; notes/flip-step-size.md) |
 | R21 | benches probe unlabelled nets and repeat the rig | every bench on the extracted core | fixed: benches/rig.spice holds the fuses, meters, drivers and rails; SENSE, FORCE, OUTP and OUTN carry labels in the core's top cell |
+| R25 | the mirror is not cascoded, so BL's swing reaches PM through the output units' Cgd, and so FORCE | mirror compliance sweep and BL step, scratch benches of the mirror schematic (notes/mirror-cascode.md); flip rows; read_all | fixed: a 16u/0.5u cascode over each degenerated unit and over the master, now three units at 15 uA like each output, biased from IREF 0.4 V under VDD; IOF within 0.013 % up to 0.25 V (a 10 kohm read plus 0.1 V) and within 1 % up to 0.73 V at ss_cold; a 0 to 0.85 V step of BL moves FORCE +0.56 / -0.49 mV at tt against +2.53 / -2.42 mV before; BL's wiring capacitance to PM and to FORCE in the extraction, 7.5 and 12.4 fF before, is under 0.5 fF; on the extracted core (scratch runs of the benches) flip_1k -15.8 % at ff_hot over 40 samples, read_all 0 at every corner, fuse_current_peak 19.08 uA at ff_hot, supply 225.8 uA at tt (10 uA more in the master, 5 uA in the cascode bias) |
 
 Rows T1 to T6 were found after the core was drawn, by the sign-off of the
 drawn core, by the time its runs took and by reading bench waveforms, not by

@@ -19,3 +19,7 @@ into 0.15 V. With 0.3 V of degeneration (77 um units) the master's NMOS sink
 left saturation at ss_cold and IOF fell to 13.0 uA; widening the NMOS mirror
 fixed the headroom but raised IOF to 16.0 uA at ff_hot, so the units were made
 wider instead, which lowers VSG.
+
+**Later.** The review of the drawn core (R25) asked for the cascodes that the
+specification names. They are back, over the degenerated units, biased 0.4 V
+under VDD from IREF (mirror-cascode.md).
