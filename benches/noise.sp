@@ -2,9 +2,10 @@
 * noise.sp   preamplifier input-referred noise estimate
 * ------------------------------------------------------------
 .include ../blocks/preamp.spice
+.include ../blocks/amp2.spice
 .include ../blocks/latch.spice
 
-* supplies: preamp, latch and bias diode apart
+* supplies: preamp, amp2 with latch, and bias diode apart
 vdda    vdda 0 {vdd}
 vddl    vddl 0 {vdd}
 vddb    vddb 0 {vdd}
@@ -22,9 +23,10 @@ rsn     sn inn 2k noisy=0
 * preamp, well at VDD
 xpre    vdda 0 0 vdda vdda inp inn outp outn cs pbias vdda preamp
 
-* latch as load, held in reset
+* amp2 as load, with the latch held in reset behind it
+xamp2   vddl 0 0 vddl outp outn linp linn pbias vddl amp2
 vclk    clk 0 0
-xlatch  vddl 0 0 vddl outp outn clk q qb latch
+xlatch  vddl 0 0 vddl linp linn clk q qb latch
 
 .control
 * low-frequency differential gain from INP

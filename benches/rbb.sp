@@ -5,6 +5,7 @@
 .include ../blocks/mirror.spice
 .include ../blocks/ladder.spice
 .include ../blocks/preamp.spice
+.include ../blocks/amp2.spice
 .include ../blocks/latch.spice
 .include timing.spice
 .param t_first=5n
@@ -23,7 +24,8 @@ riref vdd  iref 10meg
 xmirror_a vdd 0 sub vnw iref ben bl_a force_a pbias_a mirror
 xladder_a vdd 0 sub vnw force_a sense_a ben dis 0 ts2 0 ladder
 xpreamp_a vdd 0 sub vnw vnw bls_a sense_a outp_a outn_a cs_a pbias_a ben preamp
-xlatch_a  vdd 0 sub vnw outp_a outn_a lclk q_a qb_a latch
+xamp2_a   vdd 0 sub vnw outp_a outn_a linp_a linn_a pbias_a ben amp2
+xlatch_a  vdd 0 sub vnw linp_a linn_a lclk q_a qb_a latch
 xcolsel_a vdd 0 sub vnw bl_a bls_a fa0 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1 fa1
 + s0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dis colsel16
 rfa0 fa0 0 2k
@@ -34,7 +36,8 @@ riref_b vdd  iref_b 10meg
 xmirror_b vdd 0 sub vnw iref_b ben bl_b force_b pbias_b mirror
 xladder_b vdd 0 sub vnw force_b sense_b ben dis 0 ts2 0 ladder
 xpreamp_b vdd 0 sub vnw cs_b bls_b sense_b outp_b outn_b cs_b pbias_b ben preamp
-xlatch_b  vdd 0 sub vnw outp_b outn_b lclk q_b qb_b latch
+xamp2_b   vdd 0 sub vnw outp_b outn_b linp_b linn_b pbias_b ben amp2
+xlatch_b  vdd 0 sub vnw linp_b linn_b lclk q_b qb_b latch
 xcolsel_b vdd 0 sub vnw bl_b bls_b fb0 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1 fb1
 + s0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dis colsel16
 rfb0 fb0 0 2k

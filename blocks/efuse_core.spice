@@ -1,5 +1,5 @@
 * ------------------------------------------------------------
-* efuse_core.spice   mirror, ladder, preamp and latch
+* efuse_core.spice   mirror, ladder, preamp, amp2 and latch
 * ------------------------------------------------------------
 .subckt efuse_core VDD VSS SUB VNW IREF BL BLS BEN DIS TS1 TS2 TS5 LCLK Q QB
 
@@ -11,5 +11,9 @@ xladder VDD VSS SUB VNW FORCE SENSE BEN DIS TS1 TS2 TS5 ladder
 * The input pair's well NWIN is tied to VNW here, so it sits at VDD and the
 * pair runs with reverse body bias.
 xpreamp VDD VSS SUB VNW VNW BLS SENSE OUTP OUTN CS PBIAS BEN preamp
-xlatch  VDD VSS SUB VNW OUTP OUTN LCLK Q QB latch
+
+* The latch's evaluation kicks its inputs. A second stage takes that kick,
+* so that it stays off OUTP, OUTN and the preamp's gates.
+xamp2   VDD VSS SUB VNW OUTP OUTN LINP LINN PBIAS BEN amp2
+xlatch  VDD VSS SUB VNW LINP LINN LCLK Q QB latch
 .ends efuse_core

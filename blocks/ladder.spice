@@ -84,8 +84,10 @@ xr_5c n5c  tap2 SUB rppd w=2u l=7.5u
 
 
 * BL's wire load, matched
-* The column select's BL carries about 180 fF of wire to SUB. The same on
-* FORCE lets both inputs settle alike (5k tap: +5.0 % flip bias without it,
-* +0.9 % with it, tt).
-xcmatch FORCE SUB cap_cmim w=11u l=11u ; 1.5 fF/um2
+* The column select's BL carries about 180 fF of wire to SUB, less what the
+* drawn FORCE and SENSE carry beyond the core's BL and BLS. With the
+* preamplifier's gates behind 1 kohm, 6 x 6 um settles SENSE with BLS
+* (11 x 11 um left SENSE 1.6 mV behind at the latch clock, 5k tap, ss_cold,
+* extracted).
+xcmatch FORCE SUB cap_cmim w=6u l=6u ; 1.5 fF/um2
 .ends ladder

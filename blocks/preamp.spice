@@ -19,32 +19,27 @@ xmt5    CS PBIAS VDD   VNW sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd
 * CS held low with BEN low
 xmcsoff CS   BENB VSS SUB sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* input resistors
-* The latch clock's rising edge lifts OUTP, OUTN and CS, and the pair's
-* capacitance carries the kick to its gates. These resistors make it drain
-* into BLS and SENSE over R C of about 10 ns instead of 1 ns, which keeps the
-* fuse current under 20 uA. Equal on both sides, so both inputs settle alike.
-xrip    INP GP SUB rppd w=1u l=38.5u ; 10 kohm: 18.9 uA peak at ff_hot, 5 kohm gave 20.1
-xrin    INN GN SUB rppd w=1u l=38.5u
-
 * input pair, own well NWIN, ABBA/BAAB
+* The gates sit on BLS and SENSE directly: the latch's kick stops at amp2,
+* so the 10 kohm resistors that held it here are gone, and with them 10 ns of
+* input settling.
 * Fingers of 4 um: the lv model's current stops scaling with W above ~12 um a finger.
-xmia1   OUTN GP  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u ; 104 um2 a side: 0.31 mV sigma, the largest share of the offset at ff_hot
-xmia2   OUTN GP  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmia3   OUTN GP  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmia4   OUTN GP  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmia5   OUTN GP  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmia6   OUTN GP  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmia7   OUTN GP  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmia8   OUTN GP  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmib1   OUTP GN  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmib2   OUTP GN  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmib3   OUTP GN  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmib4   OUTP GN  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmib5   OUTP GN  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmib6   OUTP GN  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmib7   OUTP GN  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
-xmib8   OUTP GN  CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmia1   OUTN INP CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u ; 104 um2 a side: 0.31 mV sigma, the largest share of the offset at ff_hot
+xmia2   OUTN INP CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmia3   OUTN INP CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmia4   OUTN INP CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmia5   OUTN INP CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmia6   OUTN INP CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmia7   OUTN INP CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmia8   OUTN INP CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmib1   OUTP INN CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmib2   OUTP INN CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmib3   OUTP INN CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmib4   OUTP INN CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmib5   OUTP INN CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmib6   OUTP INN CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmib7   OUTP INN CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
+xmib8   OUTP INN CS NWIN sg13_lv_pmos w=24u l=0.54u ng=6 as=5.76p ad=4.56p ps=38.08u pd=30.08u
 
 * loads
 xrlp    OUTP VSS SUB rppd w=2u l=66u ; 8.6 kohm: 0.2 V at 24 uA; 132 um2 for 0.15 % sigma

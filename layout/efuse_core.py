@@ -1,5 +1,5 @@
 # ------------------------------------------------------------
-# efuse_core.py   the drawn read core: mirror, ladder, preamp, latch
+# efuse_core.py   the drawn read core: mirror, ladder, preamp, amp2, latch
 # ------------------------------------------------------------
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #   klayout -zz -r efuse_core.py -rd out=build/gds/efuse_core.gds
@@ -10,7 +10,8 @@
 #   mirror        IOF, IOR on one centroid at the middle of its top edge
 #   channel H     horizontal Metal2 tracks, one a net
 #   row 2         ladder (flipped: FORCE, SENSE face the mirror; TS, DIS the top)
-#                 | preamp (inputs left) | latch (raised: OUTP, OUTN run straight)
+#                 | preamp (inputs left) | amp2 and latch (raised: OUTP, OUTN and
+#                 LINP, LINN run straight)
 # Block ports on Metal2 stubs join Metal3 columns in the gaps beside each
 # block; columns meet the channel tracks with Via2.  M2 horizontal, M3 vertical.
 import os
@@ -567,17 +568,17 @@ def draw_ladder():
     cols = wire(top, rows, chans, ports, top.bbox().bottom * 0.001, rows[5].y)
     PORTS["ladder"] = cols
 
-    # BL's wire load: cap_cmim 11 x 11 right of the rppd row, on M5/TopMetal1
+    # BL's wire load: cap_cmim 6 x 6 right of the rppd row, on M5/TopMetal1
     xm, ym = 33.0, 32.0                                  # MIM corner
-    place(top, pcell("cmim", w="11u", l="11u"), xm, ym)
-    xf, yf = cols["FORCE"][0], ym + 6.0                  # FORCE: M3 -> TopMetal1
+    place(top, pcell("cmim", w="6u", l="6u"), xm, ym)
+    xf, yf = cols["FORCE"][0], ym + 3.5                  # FORCE: M3 -> TopMetal1
     xt = xm - 2.1                                        # TopVia1 1.5 off the M5 plate
     via3(top, xf, yf)
     box(top, "Metal4", xf, yf - 0.195, xt, yf + 0.195)
     via4(top, xt, yf)
     topvia1(top, xt, yf)
     box(top, "TopMetal1", xt - 0.82, yf - 0.82, xm + 1.0, yf + 0.82)
-    xs, ys = cols["SUB"][0], ym + 3.0                    # SUB: M3 -> M5 plate
+    xs, ys = cols["SUB"][0], ym + 1.0                    # SUB: M3 -> M5 plate
     via3(top, xs, ys)
     box(top, "Metal4", xs, ys - 0.195, xm + 0.5, ys + 0.195)
     via4(top, xm + 0.5, ys)
@@ -585,7 +586,7 @@ def draw_ladder():
 
 
 # ------------------------------------------------------------
-# preamp: input resistors | core column (NMOS, tail well, NWIN well with
+# preamp: input risers | core column (NMOS, tail well, NWIN well with
 # the pair DBAABBAABD under DABBAABBAD) | risers | loads; ports on the left edge.
 GT = 0.6        # between tail devices
 RG = 1.0        # between resistor bodies
@@ -594,7 +595,6 @@ FH = 4.0        # pair finger: 24u in 6; rows keep their 8 um slots, gates on th
 
 # bent rppd: Magic reads 2 l + 2 w + ps; this l gives the netlist's length
 L_LOAD = (66.0 - 2 * 2.0 - PS) / 2          # 30.91
-L_IN = (38.5 - 2 * 1.0 - PS) / 2            # 18.16, for the 38.5u netlist value
 
 def head_stack(cell, x, y):
     # resistor head to M3; M2 pad 0.6 long for M2.d area
@@ -624,16 +624,13 @@ def draw_preamp():
     yR2 = {"OUTN": y_r2 + 1.0, "CS": y_r2 + 2.0, "OUTP": y_r2 + 3.0}
     y_ringt = y_r2 + 8.0 + 0.8                   # ring top bar
     y_top = g5(y_ringt + 1.0 + 0.6)
-    y_hi = yD["GN"] + 0.5                        # input resistor heads
-    yIN = {"INP": y_hi + 0.5, "INN": y_hi + 1.0}
+    yIN = {"INP": yD["GN"] + 1.0, "INN": yD["GN"] + 1.5}     # ports, over the gate tracks
     y_hl = y_r2 + 7.5                            # load heads, as with 8 um fingers: ports stay
     yO = {"OUTP": y_hl + 0.5, "OUTN": y_hl + 1.0}
 
     # ---- x plan
-    x_in = 0.7                                   # input resistor column
-    xs_in = [x_in, x_in + 1.0 + RG]              # D, RIP
-    xs_in += [xs_in[1] + 2.18 + RG, xs_in[1] + 2 * (2.18 + RG)]   # RIN, D
-    x_ring = g5(xs_in[3] + 1.0 + 0.2 + 0.8)      # ring Activ left
+    xin = {"INP": 0.7, "INN": 1.2}               # input risers to the gate tracks
+    x_ring = 3.2                                 # ring Activ left
     row_w = 2 * act_w(0.54) + 8 * act_w(0.54, 6) + 9 * GI
     row_x0 = x_ring + 1.8
     x_ringr = g5(row_x0 + row_w + 0.8)           # ring right bar
@@ -643,24 +640,13 @@ def draw_preamp():
     xs_ld += [xs_ld[1] + 4.18 + RG, xs_ld[1] + 2 * (4.18 + RG)]
     x_right = g5(xs_ld[3] + 2.0 + 0.8)
 
-    # ---- input resistors: bent once, turned over, heads on top
-    y_bi = y_hi - 0.28                           # body top
-    heads = {}
-    for xa, nets in ((xs_in[1], ("INP", "GP")), (xs_in[2], ("GN", "INN"))):
-        place(top, rppd_cell(1.0, L_IN, 1), xa + 2.18, y_bi, rotation=2)
-        heads[nets[0]] = xa + 0.5
-        heads[nets[1]] = xa + 1.68
-    for net in ("GP", "GN", "INP", "INN"):
-        head_stack(top, heads[net], y_hi)
-        yt = yD.get(net, yIN.get(net))
-        m3v(top, heads[net], y_hi, yt)
-        via2n(top, heads[net], yt)
-    x_g0 = min(heads["GP"], heads["GN"]) - 0.2
-    m2h(top, yIN["INP"], 0.0, heads["INP"] + 0.2)
-    m2h(top, yIN["INN"], 0.0, heads["INN"] + 0.2)
-    # dummies: straight, both heads to SUB
-    for xa in (xs_in[0], xs_in[3]):
-        dummy_res(top, xa, 1.0, y_bi - (L_IN + 1.0), y_bi, True)
+    # ---- inputs: M3 from each port down to its gate track
+    for net, gate in (("INP", "GP"), ("INN", "GN")):
+        m2h(top, yIN[net], 0.0, xin[net] + 0.2)
+        m3v(top, xin[net], yD[gate], yIN[net])
+        via2n(top, xin[net], yIN[net])
+        via2n(top, xin[net], yD[gate])
+    x_g0 = xin["INP"] - 0.2
 
     # ---- NMOS: xmbenn under xmbenp, xmcsoff beside
     x_bp = row_x0
@@ -797,7 +783,7 @@ def draw_preamp():
     tap_strip(top, y_ring + 0.5, x_ring, x_ring + rw, 0.0, x_ring + rw)
 
     # ---- ptap row (SUB) under core and loads, M2 to both edges
-    x_pt = g5(xs_in[3] + 1.0 + 0.8)
+    x_pt = g5(x_ring - 0.2)
     pw = g5(x_right - 0.5 - x_pt)
     place(top, pcell("ptap1", w=f"{pw:g}u", l="1u"), x_pt, 0.05)   # pSD inside y = 0
     tap_strip(top, 0.55, x_pt, x_pt + pw, 0.0, x_right)
@@ -822,6 +808,202 @@ def dummy_res(cell, xa, w, yb, yt, via=False):
     box(cell, "Metal1", xc - 0.25, 0.3, xc + 0.25, yt + 0.43)
     if via:                                      # else it lands on the ptap
         via1(cell, xc, 0.55)
+
+
+# ------------------------------------------------------------
+# amp2: ptap row, NMOS, tail row, ntap, the pair DABBAD over DBAABD,
+# ntap; risers and the loads on the right. Inputs enter on the left edge at
+# the gate tracks, outputs leave on the right edge at the same heights.
+L2 = 1.08                                    # pair length
+F2 = 2.0                                     # pair finger: 4u in 2
+L_HALF = (38.5 - 2 * 1.0 - PS) / 2           # 18.16: each load is two 10 kohm halves
+
+
+def draw_amp2():
+    top = layout.create_cell("amp2")
+
+    # ---- y plan
+    yA = {"VSS": 1.6, "BENB": 2.1, "CS": 2.6}
+    y_nb = 3.1                                   # NMOS bottoms
+    yB = {"BEN": 4.6, "BENB": 5.1, "PBIAS": 5.6}
+    y_tb = 6.6                                   # tail bottoms
+    yT = {"VDD": y_tb + 2.0, "BENB": y_tb + 3.0, "CS": y_tb + 4.0}
+    y_vt = y_tb + 8.6                            # lower ntap row
+    y_p1 = y_vt + 2.0                            # R1, gates up
+    y_r1t = y_p1 + F2
+    yD = {"INP": y_r1t + 0.95, "INN": y_r1t + 1.45}
+    y_r2 = y_r1t + 2.4                           # R2, gates down
+    yR1 = {"OUTN": y_p1 + F2 / 2 - 0.5, "CS": y_p1 + F2 / 2, "OUTP": y_p1 + F2 / 2 + 0.5}
+    yR2 = {"OUTN": y_r2 + F2 / 2 - 0.5, "CS": y_r2 + F2 / 2, "OUTP": y_r2 + F2 / 2 + 0.5}
+    y_vt2 = y_r2 + F2 + 1.0                      # upper ntap row
+    y_hl = y_vt2 + 0.5                           # load heads
+    yH = {"OUTP": y_hl + 0.6, "OUTN": y_hl + 1.1, "MP": y_hl + 1.6, "VSS": y_hl + 2.1}
+
+    # ---- x plan
+    x_bp = 1.2                                   # BEN inverter column
+    x_t0 = g5(x_bp + act_w(0.13) + 0.9)          # tail row, CS pull-down under it
+    x_bb = g5(x_bp + act_w(0.13) + 0.45)         # BENB riser
+    x_t1 = x_t0 + 2 * act_w(4.0) + GT            # tail row right end
+    row_x0 = x_bp
+    row_w = 2 * act_w(L2) + 4 * act_w(L2, 2) + 5 * GI
+    x_nw = g5(max(x_t1, row_x0 + row_w) + 0.6)   # NWell right edge
+    xr = {"OUTP": x_nw + 1.2, "CS": x_nw + 1.7, "OUTN": x_nw + 2.2}    # CS between the outputs
+    x_ld = xr["OUTN"] + 1.1                      # load row: D P1 N1 N2 P2 D
+    xs_ld = [x_ld] + [x_ld + 1.0 + RG + k * (2.18 + RG) for k in range(5)]
+    x_right = g5(xs_ld[5] + 1.0 + 0.8)
+
+    # ---- NMOS: xmbenn, xmcsoff beside it
+    nmos_ = mos("nmos", 0.5, 0.13)
+    for xd, s0, s1 in ((x_bp, "VSS", "BENB"), (x_t0, "VSS", "CS")):
+        place(top, nmos_, xd, y_nb)
+        for xs, net in zip(strips(0.13), (s0, s1)):
+            m1v(top, xd + xs, y_nb, yA[net])
+            via1n(top, xd + xs, yA[net])
+    xg_b = x_bp + gates(0.13)[0]
+    yg_n = gate_pad(top, xg_b, 0.13, y_nb + 0.5, +1)
+    xg_c = x_t0 + gates(0.13)[0]
+    gate_pad(top, xg_c, 0.13, y_nb + 0.5, +1)
+    m1v(top, xg_c, yg_n, yB["BENB"], w=0.2)
+    via1n(top, xg_c, yB["BENB"])
+
+    # ---- PMOS: xmbenp, tail xmt1, xmt2
+    place(top, mos("pmos", 1.0, 0.13), x_bp, y_tb)
+    yg_p = gate_pad(top, xg_b, 0.13, y_tb, -1)
+    m1v(top, xg_b, yg_n, yg_p, w=0.2)
+    via1n(top, xg_b, yB["BEN"])
+    for xs, net in zip(strips(0.13), ("VDD", "BENB")):
+        m1v(top, x_bp + xs, y_tb + 1.0, yT[net])
+        via1n(top, x_bp + xs, yT[net])
+    m3v(top, x_bb, yA["BENB"], yT["BENB"])
+    for y in (yA["BENB"], yB["BENB"], yT["BENB"]):
+        via2n(top, x_bb, y)
+    m2h(top, yA["BENB"], x_bp + strips(0.13)[1] - 0.2, x_bb + 0.2)
+    m2h(top, yB["BENB"], x_bb - 0.2, xg_c + 0.2)
+    m2h(top, yT["BENB"], x_bp + strips(0.13)[1] - 0.2, x_bb + 0.2)
+    tail = mos("pmos", 8.0, 4.0)
+    for k in range(2):
+        xd = x_t0 + k * (act_w(4.0) + GT)
+        place(top, tail, xd, y_tb)
+        xg = xd + gates(4.0)[0]
+        yg = gate_pad(top, xg, 4.0, y_tb, -1)
+        m1v(top, xg, yg, yB["PBIAS"], w=0.2)
+        via1n(top, xg, yB["PBIAS"])
+        for xs, net in zip(strips(4.0), ("VDD", "CS")):
+            via1n(top, xd + xs, yT[net])
+    box(top, "pSD", x_bp - 0.18, y_tb - 0.3, x_t1 + 0.18, y_tb + 8.3)
+
+    # ---- pair: DABBAD over DBAABD, dummies on CS
+    # Each side is four devices on one centroid; the gate stubs of the two
+    # rows fall on different fingers, so that they never meet.
+    gstub = []
+    for Y, y0, d, order, stub in ((yR1, y_p1, +1, "DABBAD", 0), (yR2, y_r2, -1, "DBAABD", 1)):
+        ye = y0 + F2 if d > 0 else y0
+        xd = row_x0
+        for kind in order:
+            if kind == "D":
+                place(top, mos("pmos", F2, L2), xd, y0)
+                gate_pad(top, xd + gates(L2)[0], L2, ye, d)
+                box(top, "Metal1", xd + 0.07, ye + d * 0.2, xd + act_w(L2) - 0.07, ye + d * 0.5)
+                for xs in strips(L2):
+                    m1v(top, xd + xs, ye, ye + d * 0.5)
+                    via1n(top, xd + xs, Y["CS"])
+                xd += act_w(L2) + GI
+                continue
+            place(top, mos("pmos", 2 * F2, L2, 2), xd, y0)
+            gx = [xd + g for g in gates(L2, 2)]
+            multi_gate(top, gx, L2, ye, d)
+            net_g, net_d = ("INP", "OUTN") if kind == "A" else ("INN", "OUTP")
+            m1v(top, gx[stub], ye + d * 0.35, yD[net_g], w=0.2)
+            via1n(top, gx[stub], yD[net_g])
+            gstub.append(gx[stub])
+            for k, xs in enumerate(strips(L2, 2)):
+                via1n(top, xd + xs, Y["CS" if k % 2 == 0 else net_d])
+            xd += act_w(L2, 2) + GI
+        box(top, "pSD", row_x0 - 0.18, y0 - 0.3, row_x0 + row_w + 0.18, y0 + F2 + 0.3)
+    x_g1 = max(gstub) + 0.2
+    for net in ("INP", "INN"):                   # equally long, from the left edge
+        m2h(top, yD[net], 0.0, x_g1)
+
+    # ---- one NWell over tail and pair, an ntap row under and over the pair
+    nw_x1 = x_bp - 0.6
+    box(top, "NWell", nw_x1, y_tb - 0.4, x_nw, y_vt2 + 1.3)
+    tw = g5(x_nw - 0.6 - x_bp)
+    for y in (y_vt, y_vt2):
+        place(top, pcell("ntap1", w=f"{tw:g}u", l="1u"), x_bp, y)
+        tap_strip(top, y + 0.5, x_bp, x_bp + tw, 0.0 if y == y_vt else x_bp, x_bp + tw)
+    x_vnw = x_bp + tw - 0.4                      # the two rows joined at the right
+    m3v(top, x_vnw, y_vt + 0.5, y_vt2 + 0.5)
+    for y in (y_vt + 0.5, y_vt2 + 0.5):
+        via2(top, x_vnw, y)
+
+    # ---- risers: CS, OUTP, OUTN
+    for Y in (yR1, yR2):
+        for net in ("CS", "OUTP", "OUTN"):
+            m2h(top, Y[net], row_x0 - 0.2, xr[net] + 0.2)
+            via2n(top, xr[net], Y[net])
+    m2h(top, yT["CS"], x_t0 + strips(4.0)[1] - 0.2, xr["CS"] + 0.2)
+    m2h(top, yA["CS"], x_t0 + strips(0.13)[1] - 0.2, xr["CS"] + 0.2)
+    for y in (yT["CS"], yA["CS"]):
+        via2n(top, xr["CS"], y)
+    m3v(top, xr["CS"], yA["CS"], yR2["CS"])
+    for net in ("OUTP", "OUTN"):
+        m3v(top, xr[net], yR1["OUTN"], yH[net])
+        via2n(top, xr[net], yH[net])
+    for net, y in (("OUTP", yD["INP"]), ("OUTN", yD["INN"])):    # out at the inputs' heights
+        via2n(top, xr[net], y)
+        m2h(top, y, xr[net] - 0.2, x_right)
+
+    # ---- loads: two 10 kohm halves a side, bent once, heads on top
+    # P1 N1 N2 P2 between dummies: each side's centroid in the middle
+    y_bi = y_hl - 0.28                           # body top
+    heads = {}
+    for k, nets in ((1, ("OUTP", "MP1")), (2, ("OUTN", "MN")), (3, ("MN", "VSSN")), (4, ("MP2", "VSSP"))):
+        xa = xs_ld[k]
+        place(top, rppd_cell(1.0, L_HALF, 1), xa + 2.18, y_bi, rotation=2)
+        for net, x in zip(nets, (xa + 0.5, xa + 1.68)):
+            heads.setdefault(net, []).append(x)
+            if net == "MN":                      # joined on M2 at the heads
+                via1n(top, x, y_hl)
+            else:
+                head_stack(top, x, y_hl)
+    for net, track in (("OUTP", "OUTP"), ("OUTN", "OUTN"), ("MP1", "MP"), ("MP2", "MP"),
+                       ("VSSN", "VSS"), ("VSSP", "VSS")):
+        x = heads[net][0]
+        m3v(top, x, y_hl, yH[track])
+        via2n(top, x, yH[track])
+    m2h(top, yH["OUTP"], xr["OUTP"] - 0.2, heads["OUTP"][0] + 0.2)
+    m2h(top, yH["OUTN"], xr["OUTN"] - 0.2, heads["OUTN"][0] + 0.2)
+    m2h(top, yH["MP"], heads["MP1"][0] - 0.2, heads["MP2"][0] + 0.2)
+    m2h(top, y_hl, heads["MN"][0] - 0.2, heads["MN"][1] + 0.2)
+    x_vss = g5(xs_ld[3] + 2.18 + RG / 2)         # between N2 and P2, down to VSS
+    m2h(top, yH["VSS"], heads["VSSN"][0] - 0.2, heads["VSSP"][0] + 0.2)
+    m3v(top, x_vss, yA["VSS"], yH["VSS"])
+    via2n(top, x_vss, yH["VSS"])
+    via2n(top, x_vss, yA["VSS"])
+    m2h(top, yA["VSS"], 0.0, x_vss + 0.2)
+    for xa in (xs_ld[0], xs_ld[5]):
+        dummy_res(top, xa, 1.0, y_bi - (L_HALF + 1.0), y_bi)
+
+    # ---- ports on the left edge, M2
+    m2h(top, yB["BEN"], 0.0, xg_b + 0.2)
+    m2h(top, yB["PBIAS"], 0.0, x_t1 - 2.34 + 0.2)
+    m2h(top, yT["VDD"], 0.0, x_t1 - 4.53 + 0.2)
+
+    # ---- ptap row (SUB) under everything, M2 to both edges
+    pw = g5(x_right - 1.0)
+    place(top, pcell("ptap1", w=f"{pw:g}u", l="1u"), 0.5, 0.05)
+    tap_strip(top, 0.55, 0.5, 0.5 + pw, 0.0, x_right)
+
+    ports = {"SUB": (0.55, "L"), "VSS": (yA["VSS"], "L"), "BEN": (yB["BEN"], "L"),
+             "PBIAS": (yB["PBIAS"], "L"), "VDD": (yT["VDD"], "L"), "VNW": (y_vt + 0.5, "L"),
+             "INP": (yD["INP"], "L"), "INN": (yD["INN"], "L"),
+             "OUTP": (yD["INP"], "R"), "OUTN": (yD["INN"], "R")}
+    PORTS["amp2"] = {}
+    for net, (y, edge) in ports.items():
+        x = x_right if edge == "R" else 0.0
+        label(top, "Metal2", net, x_right - 0.1 if edge == "R" else 0.1, y)
+        PORTS["amp2"][net] = (x, round(y, 3), edge)
+    return top
 
 
 # ------------------------------------------------------------
@@ -1086,7 +1268,7 @@ def draw_latch():
 
 
 # ------------------------------------------------------------
-# core: the four blocks, their wiring, the SUB guard ring
+# core: the five blocks, their wiring, the SUB guard ring
 # ------------------------------------------------------------
 RING = 1.0      # ptap guard ring, Activ width
 TP = 0.64       # channel track pitch: 0.39 pad + 0.25 M2 space
@@ -1095,7 +1277,8 @@ CP = 0.64       # Metal3 column pitch in the gaps
 # BLS crossed by the same columns, a SUB track between them
 H_NETS = ["BEN", "PBIAS", "BL", "VDD", "FORCE", "VNW", "SENSE", "SUB", "BLS", "VSS"]
 V1_NETS = ["VSS", "BEN", "PBIAS", "VDD", "VNW", "BLS", "SUB", "SENSE"]   # ladder | preamp
-V2_NETS = ["VDD", "VNW", "VSS", "SUB"]                                  # preamp | latch
+V2_NETS = ["PBIAS", "BEN", "VDD", "VNW", "VSS", "SUB"]                  # preamp | amp2
+V3_NETS = ["VDD", "VNW", "VSS", "SUB"]                                  # amp2 | latch
 
 
 def m2_track(cell, y, x1, x2):
@@ -1121,12 +1304,12 @@ def ring(cell, w, h):
 
 
 def draw_core():
-    blocks = {f.__name__[5:]: f() for f in (draw_mirror, draw_ladder, draw_preamp, draw_latch)}
+    blocks = {f.__name__[5:]: f() for f in (draw_mirror, draw_ladder, draw_preamp, draw_amp2, draw_latch)}
     for c in blocks.values():               # block labels would name the core's nets twice
         for m in ("Metal1", "Metal2", "Metal3"):
             c.shapes(layer(m + ".text")).clear()
     top = layout.create_cell("efuse_core")
-    mir, lad, pre, lat = (PORTS[k] for k in ("mirror", "ladder", "preamp", "latch"))
+    mir, lad, pre, amp, lat = (PORTS[k] for k in ("mirror", "ladder", "preamp", "amp2", "latch"))
     bb = {k: c.dbbox() for k, c in blocks.items()}
 
     # ---- floor plan
@@ -1143,8 +1326,12 @@ def draw_core():
     xp = x1[V1_NETS[-1]] + 0.8              # preamp
     x_v2 = xp + bb["preamp"].right + 0.8
     x2 = {n: x_v2 + CP * k for k, n in enumerate(V2_NETS)}
-    xq = x2[V2_NETS[-1]] + 0.8              # latch
-    yq = yp + pre["OUTP"][1] - lat["INP"][1]            # OUTP, OUTN straight across
+    xa = x2[V2_NETS[-1]] + 0.8              # amp2
+    ya = yp + pre["OUTP"][1] - amp["INP"][1]            # OUTP, OUTN straight across
+    x_v3 = xa + bb["amp2"].right + 0.8
+    x3 = {n: x_v3 + CP * k for k, n in enumerate(V3_NETS)}
+    xq = x3[V3_NETS[-1]] + 0.8              # latch
+    yq = ya + amp["OUTP"][1] - lat["INP"][1]            # LINP, LINN straight across
     y_lt = yp + bb["ladder"].height()                   # ladder top (flipped)
     y_t = {"BEN": y_lt + 0.7, "VSS": y_lt + 0.7 + TP}   # channel T over the ladder
     W = g5(xq + bb["latch"].right + 1.2 + r_in)
@@ -1153,6 +1340,7 @@ def draw_core():
     place(top, blocks["mirror"], xm, ym)
     place(top, blocks["ladder"], xl, yp + bb["ladder"].top, mirror=True)   # FORCE, SENSE face down
     place(top, blocks["preamp"], xp, yp)
+    place(top, blocks["amp2"], xa, ya)
     place(top, blocks["latch"], xq, yq)
     ring(top, W, H)
 
@@ -1172,8 +1360,10 @@ def draw_core():
         taps[net].append(col_h(net, x_l[net], y_b[net]))
     for net in V1_NETS:                                 # preamp side
         taps[net].append(col_h(net, x1[net], yp))
-    for net in V2_NETS:                                 # latch side
-        taps[net].append(col_h(net, x2[net], yq))
+    for net in V2_NETS:                                 # amp2 side
+        taps[net].append(col_h(net, x2[net], ya))
+    for net in V3_NETS:                                 # latch side
+        taps[net].append(col_h(net, x3[net], yq))
     for net, xs in taps.items():
         left = {"SENSE": r_in + 0.4, "PBIAS": min(xs), "FORCE": min(xs)}.get(net, 0.0)
         m2_track(top, y_h[net], max(left, 0.195), max(xs))
@@ -1222,19 +1412,26 @@ def draw_core():
         via2(top, x_l[net], y_b[net])
         m2_track(top, y_b[net], x_l[net], x)
 
-    # ---- V2: latch ports to their columns; OUTP, OUTN straight across
-    for net in V2_NETS:
-        y = yq + lat[net][1]
-        if net in ("SUB", "VNW"):
-            box(top, "Metal2", x2[net] - 0.195, y - 0.195, xq, y + 0.195)
-            via2(top, x2[net], y)
-        else:
-            m2h(top, y, x2[net] - 0.145, xq)
-            via2n(top, x2[net], y)
-        m3_col(top, x2[net], yq, y)
+    # ---- V2, V3: amp2 and latch ports to their columns
+    for cols, x_block, y_block, ports in ((x2, xa, ya, amp), (x3, xq, yq, lat)):
+        for net, x in cols.items():
+            y = y_block + ports[net][1]
+            if net in ("SUB", "VNW"):
+                box(top, "Metal2", x - 0.195, y - 0.195, x_block, y + 0.195)
+                via2(top, x, y)
+            else:
+                m2h(top, y, x - 0.145, x_block)
+                via2n(top, x, y)
+            m3_col(top, x, y_block, y)
+
+    # ---- OUTP, OUTN and LINP, LINN straight across
     for net in ("OUTP", "OUTN"):
         y = yp + pre[net][1]
-        m2h(top, y, xp + bb["preamp"].right, xq)
+        m2h(top, y, xp + bb["preamp"].right, xa)
+        label(top, "Metal2", net, xa - 0.4, y)
+    for port, net in (("OUTP", "LINP"), ("OUTN", "LINN")):
+        y = ya + amp[port][1]
+        m2h(top, y, xa + bb["amp2"].right, xq)
         label(top, "Metal2", net, xq - 0.4, y)
 
     # ---- latch outputs and clock to the right edge

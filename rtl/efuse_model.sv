@@ -22,8 +22,8 @@ module efuse_model #(
     parameter real R_TAP_5K     = 5020.0,
     parameter real C_BL         = 412e-15,   // BL to SUB, with the preamp's input seen at BLS
     parameter real C_REF        = 475e-15,   // FORCE to SUB, the reference branch behind it
-    parameter real GAIN         = 4.27,      // preamp differential gain
-    parameter real TAU_PREAMP   = 6.6e-9,    // preamp pole with its input resistors, s
+    parameter real GAIN         = 4.27,      // differential gain to the latch's inputs (preamp, amp2)
+    parameter real TAU_PREAMP   = 6.6e-9,    // poles of preamp and amp2 as one, s
     parameter real V_OFFSET     = 0.22e-3,   // comparator offset, added to V(BL) - V(SENSE)
     parameter real V_HEADROOM   = 0.25,      // highest BL is vdd less this
     parameter real VDD_MIN      = 1.0,       // below it the decision is unknown
@@ -165,15 +165,15 @@ module efuse_model #(
             v_sense = settle(v_sense, v_top, c_ref * v_top / i_r);
         end
 
-        // preamp: A (V_BL - V_SENSE) through one pole, no output unbiased
+        // preamp and amp2: A (V_BL - V_SENSE) through one pole, no output unbiased
         v_preamp = settle(v_preamp, biased ? gain * (v_bl - v_sense) : 0.0, tau_preamp);
     end
 
     // ------------------------------------------------------------
     // latch
     // ------------------------------------------------------------
-    // The StrongARM decides at the rising latch clock on the preamp's output
-    // plus its offset. While the clock is low it resets, both SR inputs fall,
+    // The StrongARM decides at the rising latch clock on amp2's output plus
+    // its offset. While the clock is low it resets, both SR inputs fall,
     // and the NOR SR latch keeps the last decision, so q changes only here.
     // With no current both inputs sit at VSS and q follows the offset's sign.
     always @(posedge lclk) begin

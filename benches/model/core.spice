@@ -2,7 +2,7 @@
 * core.spice   mirror, reference and preamp figures of efuse_core
 * ------------------------------------------------------------
 * The core is reached at its ports and at its labelled nets (SENSE, FORCE,
-* OUTP, OUTN) only, so it serves the extracted core as well.
+* LINP, LINN) only, so it serves the extracted core as well.
 
 * rails and controls
 vdd   vdd   0 {vdd}
@@ -110,19 +110,19 @@ let c_bls_core = -imag(i(vdiff))/(2*pi*100meg)
 print c_bls_core
 alter vdiff acmag = 0
 
-* preamp gain, 1 mV either side of SENSE
+* gain to the latch's inputs, preamp and amp2, 1 mV either side of SENSE
 alter vdiff dc = 1m
 op
-let const.vout_high = v(xcore.outp) - v(xcore.outn)
+let const.vout_high = v(xcore.linp) - v(xcore.linn)
 alter vdiff dc = -1m
 op
-let vout_low = v(xcore.outp) - v(xcore.outn)
+let vout_low = v(xcore.linp) - v(xcore.linn)
 let gain = (const.vout_high - vout_low)/2m
 print gain
 
-* preamp pole: Elmore delay of the output's step response
+* poles of preamp and amp2 as one: Elmore delay of the latch inputs' step
 tran 20p 45n
-let vod = v(xcore.outp) - v(xcore.outn)
+let vod = v(xcore.linp) - v(xcore.linn)
 meas tran vod_start find vod at=4.9n
 meas tran vod_end find vod at=45n
 let vod_rest = 1 - (vod - vod_start)/(vod_end - vod_start)
