@@ -20,11 +20,11 @@ module efuse_model #(
     parameter real R_TAP_1K     = 1004.0,    // ladder taps, ohm
     parameter real R_TAP_2K     = 2008.0,
     parameter real R_TAP_5K     = 5020.0,
-    parameter real C_BL         = 412e-15,   // BL to SUB, with the preamp's input seen at BLS
-    parameter real C_REF        = 475e-15,   // FORCE to SUB, the reference branch behind it
-    parameter real GAIN         = 4.27,      // differential gain to the latch's inputs (preamp, amp2)
-    parameter real TAU_PREAMP   = 6.6e-9,    // poles of preamp and amp2 as one, s
-    parameter real V_OFFSET     = 0.22e-3,   // comparator offset, added to V(BL) - V(SENSE)
+    parameter real C_BL         = 881e-15,   // BL to SUB, with the preamp's input seen at BLS
+    parameter real C_REF        = 1043e-15,  // FORCE to SUB, the reference branch behind it, with the preamp's input
+    parameter real GAIN         = 12.7,      // differential gain to the latch's inputs (preamp, amp2)
+    parameter real TAU_PREAMP   = 6.3e-9,    // poles of preamp and amp2 as one, s
+    parameter real V_OFFSET     = 0.11e-3,   // comparator offset, added to V(BL) - V(SENSE)
     parameter real V_HEADROOM   = 0.25,      // highest BL is vdd less this
     parameter real VDD_MIN      = 1.0,       // below it the decision is unknown
     parameter real STEP_NS      = 0.1        // settling time step

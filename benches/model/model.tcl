@@ -56,8 +56,10 @@ proc main {} {
         dict set parameters r_tap_$tap [dict get $path r_tap_$tap]
         dict set parameters r_dummy_$tap [expr {[dict get $core r_ref_$tap] - [dict get $path r_tap_$tap]}]
     }
+    # The preamplifier's input capacitance loads BLS and SENSE alike; with its
+    # gates on them directly it is the largest part of either side's load.
     dict set parameters c_bl [expr {[dict get $colsel c_bl_column] + [dict get $core c_bl_core] + [dict get $core c_bls_core]}]
-    dict set parameters c_ref [dict get $core c_force]
+    dict set parameters c_ref [expr {[dict get $core c_force] + [dict get $core c_bls_core]}]
     dict set parameters gain [dict get $core gain]
     dict set parameters tau_preamp [expr {1e-9 * [dict get $core tau_pre_ns]}]
     dict set parameters v_offset [expr {1e-3 * [dict get $path v_offset_mv]}]

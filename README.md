@@ -5,12 +5,14 @@ Pegmar reads the repair and ID fuse bank of a processor on IHP SG13G2
 decides intact (0) or blown (1), and it gives the production tester two
 margin-read modes. A PMOS mirror with rppd source degeneration forces 15 uA
 into the selected fuse and into an rppd reference ladder. A PMOS-input
-preamplifier compares the two, and a StrongARM latch decides 30 ns after each
-select edge. The input pair of the preamplifier sits in its own n-well held at
+preamplifier compares the two, a second gain stage (amp2) follows it, and a
+StrongARM latch decides 30 ns after each select edge. amp2 takes the latch's
+evaluation kick, so that it reaches neither the preamplifier's outputs nor
+the fuse. The input pair of the preamplifier sits in its own n-well held at
 reverse body bias, which lowers gmb/gm so that less substrate and well noise
 reaches the decision. The row's bits shift out serially, fuse 0 first,
-followed by a done flag. The core (mirror, ladder, preamplifier, latch) is
-drawn by one KLayout script and is simulated from its extracted layout; the
+followed by a done flag. The core (mirror, ladder, preamplifier, amp2, latch)
+is drawn by one KLayout script and is simulated from its extracted layout; the
 column select is still a schematic. A real-number SystemVerilog model of the
 read path (rtl/efuse_model.sv) serves chip simulations, with parameters taken
 from block benches at each corner. The datasheet is doc/datasheet.md.
@@ -23,8 +25,9 @@ from block benches at each corner. The datasheet is doc/datasheet.md.
                       ─ IOR 15 uA ─► FORCE ─► force gate ─► dummy switch ─► tap 1k/2k/5k (rppd)
                                      FORCE ◄─ discharge replica (DISR), MIM load as BL's
                                                    sense gate ─► SENSE        │
-               preamp (pair in own well NWIN = VNW): 10 kohm to each gate     │
-                      INP = BLS, INN = SENSE                                  │
+               preamp (pair in own well NWIN = VNW)                           │
+                      INP = BLS, INN = SENSE ─► OUTP, OUTN                    │
+               amp2 (PMOS pair, rppd loads) ─► LINP, LINN                     │
                latch (StrongARM, NOR SR) ─► Q ────────────────────────────────┼─► efuse_seq
  colsel16: BL ─► 16 NMOS switches ─► F0..F15 (fuses to VSS); DIS ─► VSS       │
            BL ─► always-on gate ─► BLS (Kelvin sense at the common drain)     │
@@ -64,7 +67,7 @@ varied between runs by a quarter or more. The corners are tt (1.2 V, 25 C), ss_c
 0 C) and ff_hot (1.32 V, 105 C). Flip and offset rows are over 40 fixed-seed
 mismatch samples a corner, and the worst corner is given.
 
-In efuse.toml the core (mirror, ladder, preamplifier, latch) is simulated from
+In efuse.toml the core (mirror, ladder, preamplifier, amp2, latch) is simulated from
 its extracted layout (capacitance only), while the column select and the
 routes between them are schematic with estimated wire loads. signoff's own
 table calls these rows "on the schematic" for that reason. The preamplifier's
@@ -111,21 +114,23 @@ logic_bench, and preamp_inputs_swapped (BLS and SENSE joined to the wrong
 preamplifier inputs in the layout) by LVS of the core.
 
 The nominal flip error (samples 0) of each tap is given below, for the
-extracted core with the bench as committed (6 bisection steps, 1.25 % a step),
-from scratch runs of the flip bench (`signoff sim ... flip --samples 0`) on
-the same day. A 10 ps reference gave the same figures at every corner
-(notes/flip-step-size.md).
+extracted core with amp2 and without the preamplifier's input resistors, with
+the bench as committed (6 bisection steps, 1.25 % a step), from design-time
+runs of the flip bench (`signoff sim ... flip --samples 0`), not from the CI
+run above.
 
 | corner | 1k tap | 2k tap | 5k tap |
 |--------|--------|--------|--------|
-| tt      | -3.1 % | -3.1 % | -3.1 % |
-| ss_cold | -4.4 % | -3.1 % | -5.6 % |
-| ff_hot  | -3.1 % | -3.1 % | -3.1 % |
+| tt      | -0.6 % | -0.6 % | +0.6 % |
+| ss_cold | -0.6 % | -0.6 % | -0.6 % |
+| ff_hot  | -1.9 % | -0.6 % | -0.6 % |
 
-The 3 % aimed at for each is missed by about a step everywhere, and at
-ss_cold by 1.4 and 2.6 points on the 1k and 5k taps. The preamplifier's input
-resistors (10 kohm, for the fuse current) and the full-size pair give its input
-a time constant of about 10 ns, and 20 ns of settling leaves the bias.
+Every tap is within the 3 % aimed at. Before amp2, the 10 kohm input
+resistors that held the latch's kick gave the preamplifier's input a time
+constant of about 10 ns, and the nominal flip reached -5.6 % on the 5k tap at
+ss_cold (R23; notes/latch-kick-second-stage.md). Dropping them left FORCE's
+MIM too large for the drawn wiring, so SENSE lagged BLS; it is now 6 x 6 um
+(notes/flip-reference-mim.md).
 
 The supply current covers the whole IP at tt. The read bench (a command
 bench, benches/read.tcl) meters the analog blocks (vdd) and the pin drivers
@@ -206,7 +211,7 @@ The table lists the project's folders.
 
 | path | contents |
 |------|----------|
-| blocks/ | one SPICE subcircuit a block: mirror, colsel16 (written by colsel16.tcl), ladder, preamp, latch, and the levels efuse_core and efuse_analog |
+| blocks/ | one SPICE subcircuit a block: mirror, colsel16 (written by colsel16.tcl), ladder, preamp, amp2, latch, and the levels efuse_core and efuse_analog |
 | layout/efuse_core.py | KLayout script drawing the core, one function a block |
 | rtl/efuse_seq.sv | read sequencer and shift register |
 | rtl/efuse_model.sv | real-number model of the read path, for chip simulations |

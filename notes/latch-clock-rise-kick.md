@@ -40,3 +40,7 @@ the offset at ff_hot (offset-sigma-extracted.md), so the pair is back to its
 full size, still behind 10 kohm: 18.9 uA in a shorted fuse at ff_hot on the
 drawn core (scratch kick bench, 10 ps steps), and the preamp's input time
 constant is about 10 ns.
+
+**Later still.** The latch now sits behind a second gain stage, amp2, which
+takes the kick, and the input resistors are gone (R23,
+latch-kick-second-stage.md).
