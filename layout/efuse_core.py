@@ -1320,10 +1320,12 @@ def draw_latch():
 RING = 1.0      # ptap guard ring, Activ width
 TP = 0.64       # channel track pitch: 0.39 pad + 0.25 M2 space
 CP = 0.64       # Metal3 column pitch in the gaps
-# channel H, bottom up: each analog track between two quiet ones; SENSE and
-# BLS crossed by the same columns, a SUB track between them
-H_NETS = ["BEN", "PBIAS", "BL", "VDD", "FORCE", "VNW", "SENSE", "SUB", "BLS", "VSS"]
-V1_NETS = ["VSS", "BEN", "PBIAS", "VDD", "VNW", "BLS", "SUB", "SENSE"]   # ladder | preamp
+# channel H, bottom up; the preamp's inputs SENSE and BLS run as a pair of
+# equal length between two VSS tracks (VSSH is the upper one), and up the
+# gap to the preamp between VSS columns, so each sees the other and VSS
+# alike and neither runs beside VNW or SUB
+H_NETS = ["BEN", "PBIAS", "BL", "VDD", "FORCE", "VNW", "SUB", "VSS", "SENSE", "BLS", "VSSH"]
+V1_NETS = ["BEN", "PBIAS", "VDD", "VNW", "SUB", "VSS", "BLS", "SENSE", "VSSH"]   # ladder | preamp
 V2_NETS = ["PBIAS", "BEN", "VDD", "VNW", "VSS", "SUB"]                  # preamp | amp2
 V3_NETS = ["VDD", "VNW", "VSS", "SUB"]                                  # amp2 | latch
 
@@ -1405,8 +1407,10 @@ def draw_core():
         taps[net].append(col_h(net, xl + lad[net][0], yp))
     for net in ("VSS", "BEN"):                          # L column from channel B
         taps[net].append(col_h(net, x_l[net], y_b[net]))
+    taps["VSSH"].append(col_h("VSSH", x_l["VSS"], y_b["VSS"]))
     for net in V1_NETS:                                 # preamp side
         taps[net].append(col_h(net, x1[net], yp))
+    via2(top, x1["VSS"], y_h["VSSH"])                   # the VSS column crosses VSSH
     for net in V2_NETS:                                 # amp2 side
         taps[net].append(col_h(net, x2[net], ya))
     for net in V3_NETS:                                 # latch side
@@ -1424,7 +1428,7 @@ def draw_core():
         m2h(top, y, x1[net] - 0.145, xp)
         via2n(top, x1[net], y)
         m3_col(top, x1[net], yp, y)
-    m3_col(top, x1["SUB"], yp, yp + pre["INN"][1])      # SUB shield between BLS and SENSE
+    m3_col(top, x1["VSSH"], yp, max(yp + pre[p][1] for p in ("INP", "INN")) + 0.5)  # shield beside SENSE
     for net in ("VSS", "BEN"):                          # up to channel T
         m3_col(top, x1[net], yp, y_t[net])
         via2(top, x1[net], y_t[net])
