@@ -446,6 +446,7 @@ DIAGRAM = """\
                                          FORCE <-- DISR discharge        |
                                                    sense gate --> SENSE  |
                 preamp (pair in own well NWIN = VNW), INP = BLS, INN = SENSE
+                amp2 (PMOS pair, rppd loads), takes the latch's kick
                 latch (StrongARM, NOR SR) --> Q --------------------------+--> efuse_seq
  colsel16: BL --> 16 NMOS switches --> F0..F15 (fuses to VSS); DIS --> VSS
            BL --> always-on gate --> BLS (Kelvin sense at the common drain)
@@ -508,8 +509,9 @@ def write(args, configs, judged, samples, modes, timing, command):
         "Pegmar reads one 16-fuse row of a processor's repair and ID fuse bank on IHP SG13G2 "
         "sg13_lv devices, from 1.08 to 1.32 V and 0 to 105 C. An intact fuse is 500 ohm and a "
         "blown fuse 10 kohm or more. A PMOS mirror forces 15 uA into the selected fuse and into "
-        "an rppd reference ladder, a PMOS-input preamplifier compares the two, and a StrongARM "
-        "latch decides. The preamplifier's input pair sits in its own n-well at reverse body bias. "
+        "an rppd reference ladder, a PMOS-input preamplifier compares the two, a second gain stage "
+        "follows it, and a StrongARM latch decides. The preamplifier's input pair sits in its own "
+        "n-well at reverse body bias. "
         "The bits shift out serially, fuse 0 first, followed by a done flag.",
         "",
         "The pins are listed in the table below.",

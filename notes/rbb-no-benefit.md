@@ -23,3 +23,8 @@ reverse bias is meant to weaken.
 half-size input pair, the rbb bench gave +0.66 dB at tt (schematic,
 `signoff sim signoff/efuse.toml rbb --corner tt`): the reverse-biased well now
 helps a little, still short of the stretch row's 3 dB.
+
+**With amp2.** With amp2 between preamplifier and latch and the input
+resistors gone, the rbb bench gave -0.80 dB at tt (schematic, same command):
+178 uV with the well at VNW against 162 uV tied. The first cut, which had no
+input resistors either, gave -1.0 dB.

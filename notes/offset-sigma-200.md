@@ -1,0 +1,29 @@
+# Offset sigma over 200 samples
+
+**Seen.** The offset row's margin lay inside its own estimate's scatter: the
+landed core gave 0.62 mV at ff_hot over 40 samples, and 200 samples gave
+0.654 mV against the 0.7 mV limit (R24).
+
+**Cause.** The latch's offset referred through about half the preamplifier's
+gain, because the latch's clock kicked the preamplifier's outputs (R23,
+latch-kick-second-stage.md).
+
+**Fix.** With amp2 between preamplifier and latch, the offset bench on the
+extracted core gives, over 40 samples (`signoff sim signoff/efuse.toml offset
+--corner C --samples 40`, design-time runs):
+
+| corner | offset sigma | nominal offset (offset_window) |
+|--------|--------------|--------------------------------|
+| tt      | 0.337 mV | -0.23 mV |
+| ss_cold | 0.342 mV | -0.23 mV |
+| ff_hot  | 0.414 mV | -0.23 mV |
+
+ff_hot is the worst corner. One run of 200 samples there (`signoff sim
+signoff/efuse.toml offset --corner ff_hot --samples 200`, extracted core,
+outside CI) gave a sigma of 0.454 mV and a mean of -0.168 mV, with offsets
+from -1.33 to +0.86 mV. The 95 % interval of that sigma (chi-square, 199
+degrees of freedom) is 0.41 to 0.50 mV, so the row holds with 0.65 of its
+limit. The preamplifier's pair alone gives about 0.35 mV (schematic, ff_hot,
+10 samples), the largest share left.
+
+![Offset over 200 samples at ff_hot](offset-sigma-200.png)
