@@ -34,3 +34,9 @@ starts was 93 uV with the well at VNW against 111 uV with the well tied to
 the sources: +1.50 dB, still short of the stretch row's 3 dB. The run took
 58 CPU-seconds (34 transients) against 94 for the old bench, whose
 transients had run at 20 ps steps.
+
+**With amp2.** With amp2 between preamplifier and latch and the input
+resistors gone, the rbb bench as it stood before the threshold's shift gave
+-0.80 dB at tt (schematic, same command): 178 uV with the well at VNW against
+162 uV tied. The first cut, which had no input resistors either, gave
+-1.0 dB.
