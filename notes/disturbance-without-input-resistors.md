@@ -25,3 +25,10 @@ fuse at the tap, where the decision is made, every tap is under 1 mV.
 and R22 asks for its figure to be the decision threshold's shift under the
 burst, which the fuse at the tap comes closest to. The input resistors stay
 out, since they cost nominal flip and settling (latch-kick-second-stage.md).
+
+**Later.** The row is now measured as the shift of the decision threshold
+(disturbance-threshold.md), and the fixed 500 ohm and 10 kohm fuses are a
+check that no bit changes (own row disturb_bits). On the design with amp2,
+the cascoded mirror and SENSE and BLS routed as a pair that bench gave
+0.237 mV at ff_hot with no bit changed (`signoff sim signoff/efuse.toml
+disturb --corner ff_hot`, 2026-12-25).

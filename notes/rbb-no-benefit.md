@@ -40,3 +40,11 @@ resistors gone, the rbb bench as it stood before the threshold's shift gave
 -0.80 dB at tt (schematic, same command): 178 uV with the well at VNW against
 162 uV tied. The first cut, which had no input resistors either, gave
 -1.0 dB.
+
+**With amp2 and the cascoded mirror, as the threshold's shift.** The rbb
+bench as committed, on the design with amp2, no input resistors, the
+cascoded mirror and SENSE and BLS routed as a pair, gave -0.61 dB at tt
+(schematic, `signoff sim signoff/efuse.toml rbb --corner tt`, 2026-12-25):
+84 uV with the well at VNW against 79 uV tied. The bursts reach the decision
+mostly through capacitance, which the reverse bias does not weaken, so the
+stretch row stays missed and gates nothing.
