@@ -73,5 +73,3 @@ input. With the latch's internal difference at half the supply as the
 decision, the changes are -7.2 % and +9.4 % at ss_cold and within 3.7 %
 elsewhere. In the 0 ohm deck above the fuse's peak is now 16.8 uA at ff_hot,
 at the discharge's release, and 16.6 uA after the latch clock's edge.
-
-![Preamplifier output before and after amp2](latch-kick-second-stage.png)

@@ -18,12 +18,16 @@ extracted core gives, over 40 samples (`signoff sim signoff/efuse.toml offset
 | ss_cold | 0.342 mV | -0.23 mV |
 | ff_hot  | 0.414 mV | -0.23 mV |
 
-ff_hot is the worst corner. One run of 200 samples there (`signoff sim
-signoff/efuse.toml offset --corner ff_hot --samples 200`, extracted core,
-outside CI) gave a sigma of 0.454 mV and a mean of -0.168 mV, with offsets
-from -1.33 to +0.86 mV. The 95 % interval of that sigma (chi-square, 199
-degrees of freedom) is 0.41 to 0.50 mV, so the row holds with 0.65 of its
-limit. The preamplifier's pair alone gives about 0.35 mV (schematic, ff_hot,
-10 samples), the largest share left.
+ff_hot is the worst corner. One run of 200 samples there on that core
+(`signoff sim signoff/efuse.toml offset --corner ff_hot --samples 200`,
+outside CI) gave a sigma of 0.454 mV and a mean of -0.168 mV. The preamplifier's
+pair alone gives about 0.35 mV (schematic, ff_hot, 10 samples), the largest
+share left.
 
-![Offset over 200 samples at ff_hot](offset-sigma-200.png)
+**On the design as it now stands** (amp2, the cascoded mirror, and SENSE and
+BLS routed as a pair), the same command on 2026-12-25 gave a sigma of
+0.491 mV and a mean of -0.120 mV over 200 samples at ff_hot, with offsets
+from -1.33 to +1.17 mV and no sample outside the search window (413 s on
+8 cores, 51 CPU-minutes). The 95 % interval of that sigma (chi-square, 199
+degrees of freedom) is 0.45 to 0.55 mV, so the row holds with 0.70 of its
+limit, and the design figure of 0.55 mV holds at the interval's top.
