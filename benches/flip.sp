@@ -37,6 +37,10 @@ let low = 0
 let high = 0
 let mid = 0
 let step = 0
+let steps = 0
+let pass = 0
+let seen_low = 0
+let seen_high = 0
 let tap = 0
 let rail = 0
 compose flips values 0 0 0
@@ -51,8 +55,12 @@ let const.taps[2] = v(ct5)/15u
 let const.rail = v(vdd)
 
 * one read of F0 a search step, from the settled bias
-* Bisection over 0.6 to 1.4 of the tap, 6 steps: 1.25 % of the tap, under a
-* tenth of the spread that the rows judge. alter keeps the circuit and its
+* Bisection over 0.8 to 1.2 of the tap, 5 steps: 1.25 % of the tap, under a
+* tenth of the spread that the rows judge. A search that decided one way
+* only reads that edge of the window, and where the flip lies beyond it
+* bisects on over 0.6 to 0.8 or 1.2 to 1.4 in 4 steps. The steps fall on
+* the grid of one bisection over 0.6 to 1.4 in 6 steps, so every flip is
+* that bisection's, one read or two cheaper. alter keeps the circuit and its
 * mismatch draw, so every step tests the same sample.
 let const.tap = 0
 while tap lt 3
@@ -69,20 +77,57 @@ while tap lt 3
     alter vts5 dc = $&rail
   end
   let const.rtap = taps[tap]
-  let const.low = 0.6*rtap
-  let const.high = 1.4*rtap
-  let const.step = 0
-  while step lt 6
-    let const.mid = (low+high)/2
-    alter rf0 = $&mid
-    tran 100p $&t_stop 0 1n
-    meas tran qread find v(q) at=$&t_capture
-    if qread gt rail/2
-      let const.high = mid
-    else
-      let const.low = mid
+  let const.low = 0.8*rtap
+  let const.high = 1.2*rtap
+  let const.steps = 5
+  let const.pass = 0
+  while pass lt 2
+    let const.seen_low = 0
+    let const.seen_high = 0
+    let const.step = 0
+    while step lt steps
+      let const.mid = (low+high)/2
+      alter rf0 = $&mid
+      tran 100p $&t_stop 0 1n
+      meas tran qread find v(q) at=$&t_capture
+      if qread gt rail/2
+        let const.high = mid
+        let const.seen_high = 1
+      else
+        let const.low = mid
+        let const.seen_low = 1
+      end
+      let const.step = step + 1
     end
-    let const.step = step + 1
+    let const.pass = 2
+
+    * the inner window's edge that no decision bounds
+    if seen_high eq 0
+      if high lt 1.3*rtap
+        alter rf0 = $&high
+        tran 100p $&t_stop 0 1n
+        meas tran qread find v(q) at=$&t_capture
+        if qread lt rail/2
+          let const.low = high
+          let const.high = 1.4*rtap
+          let const.steps = 4
+          let const.pass = 1
+        end
+      end
+    end
+    if seen_low eq 0
+      if low gt 0.7*rtap
+        alter rf0 = $&low
+        tran 100p $&t_stop 0 1n
+        meas tran qread find v(q) at=$&t_capture
+        if qread gt rail/2
+          let const.high = low
+          let const.low = 0.6*rtap
+          let const.steps = 4
+          let const.pass = 1
+        end
+      end
+    end
   end
   let const.flips[tap] = (low+high)/2
   let const.tap = tap + 1

@@ -28,6 +28,9 @@ let high = 0
 let mid = 0
 let step = 0
 let rail = 0
+let steps = 0
+let pass = 0
+let failed = 0
 let seen_low = 0
 let seen_high = 0
 let vos_mv = 0
@@ -43,58 +46,80 @@ meas tran vsense find v(xdut.xcore.sense) at=$&t_latch
 let centre = vsense - vbls
 let const.centre = centre
 
-* window of +-5 mV about the centre
-* A latch that never fires, or an offset outside the window, would return
-* an edge of the window as the flip point, so an end that no decision of
-* the bisection bounds is checked once the bisection is done: a bisection
-* that decided only 0 must see 1 at the high end, one that decided only 1
-* must see 0 at the low end. Where both decisions were seen, they bound
-* the flip inside the window, as the checks of both ends would.
-let const.low = centre - 5m
-let const.high = centre + 5m
-let const.seen_low = 0
-let const.seen_high = 0
-
-* bisection, 6 steps: 156 uV, a quarter of the sigma judged
-let const.step = 0
-while step lt 6
-  let const.mid = (low+high)/2
-  alter vf0 dc = $&mid
-  tran 50p $&t_stop 0 1n
-  meas tran qread find v(q) at=$&t_capture
-  if qread gt rail/2
-    let const.high = mid
-    let const.seen_high = 1
-  else
-    let const.low = mid
-    let const.seen_low = 1
+* window of +-5 mV about the centre, searched from its middle half
+* Bisection over +-2.5 mV, 5 steps: 156 uV, a quarter of the sigma judged.
+* A search that decided one way only reads that edge, and where the flip
+* lies beyond it bisects on over the outer 2.5 mV in 4 steps, whose far end
+* is read in turn if the decisions still go one way. A latch that never
+* fires, or an offset outside the window, so prints +-1000 mV, never an edge
+* of the window. The steps fall on the grid of one bisection over +-5 mV in
+* 6 steps, so every offset inside the window is that bisection's.
+let const.low = centre - 2.5m
+let const.high = centre + 2.5m
+let const.steps = 5
+let const.pass = 0
+let const.failed = 0
+while pass lt 2
+  let const.seen_low = 0
+  let const.seen_high = 0
+  let const.step = 0
+  while step lt steps
+    let const.mid = (low+high)/2
+    alter vf0 dc = $&mid
+    tran 50p $&t_stop 0 1n
+    meas tran qread find v(q) at=$&t_capture
+    if qread gt rail/2
+      let const.high = mid
+      let const.seen_high = 1
+    else
+      let const.low = mid
+      let const.seen_low = 1
+    end
+    let const.step = step + 1
   end
-  let const.step = step + 1
+  let const.pass = 2
+
+  * the edge that no decision bounds
+  if seen_high eq 0
+    alter vf0 dc = $&high
+    tran 50p $&t_stop 0 1n
+    meas tran qread find v(q) at=$&t_capture
+    if qread lt rail/2
+      if high lt centre + 4m
+        let const.low = high
+        let const.high = centre + 5m
+        let const.steps = 4
+        let const.pass = 1
+      else
+        echo "offset: no decision of 1 at the window's high end"
+        let const.failed = 1000
+      end
+    end
+  end
+  if seen_low eq 0
+    alter vf0 dc = $&low
+    tran 50p $&t_stop 0 1n
+    meas tran qread find v(q) at=$&t_capture
+    if qread gt rail/2
+      if low gt centre - 4m
+        let const.high = low
+        let const.low = centre - 5m
+        let const.steps = 4
+        let const.pass = 1
+      else
+        echo "offset: no decision of 0 at the window's low end"
+        let const.failed = -1000
+      end
+    end
+  end
 end
 
 * offset at the decision instant
 * The meter source moves BLS one for one, so the flip point's BLS is
 * the centre run's plus the source.
 let const.vos_mv = 1000*((low+high)/2 - centre)
-if seen_high eq 0
-  let const.mid = centre + 5m
-  alter vf0 dc = $&mid
-  tran 50p $&t_stop 0 1n
-  meas tran qread find v(q) at=$&t_capture
-  if qread lt rail/2
-    echo "offset: no decision of 1 at the window's high end"
-    let const.vos_mv = 1000
-  end
-end
-if seen_low eq 0
-  let const.mid = centre - 5m
-  alter vf0 dc = $&mid
-  tran 50p $&t_stop 0 1n
-  meas tran qread find v(q) at=$&t_capture
-  if qread gt rail/2
-    echo "offset: no decision of 0 at the window's low end"
-    let const.vos_mv = -1000
-  end
+if failed ne 0
+  let const.vos_mv = failed
 end
 print vos_mv
 .endc

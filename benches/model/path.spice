@@ -35,8 +35,12 @@ let step = 0
 let tap = 0
 let rail = 0
 let centre = 0
-let qlow = 0
-let qhigh = 0
+let rtap = 0
+let steps = 0
+let pass = 0
+let failed = 0
+let seen_low = 0
+let seen_high = 0
 let v_offset = 0
 compose flips values 0 0 0
 compose taps values 0 0 0
@@ -50,8 +54,11 @@ let const.taps[2] = v(ct5)/15u
 let const.rail = v(vdd)
 
 * flip of each tap, F0 swept
-* Bisection over 0.5 to 1.5 of the tap, 8 steps (0.4 %), one read of F0 a step
-* from the settled bias, as the flip bench does it.
+* Bisection over 0.75 to 1.25 of the tap, 7 steps (0.4 %), one read of F0 a
+* step from the settled bias, as the flip bench does it. A search that
+* decided one way only reads that edge, and where the flip lies beyond it
+* bisects on over 0.5 to 0.75 or 1.25 to 1.5 in 6 steps: the grid of one
+* bisection over 0.5 to 1.5 in 8 steps.
 let const.tap = 0
 while tap lt 3
   alter vts1 dc = 0
@@ -66,20 +73,56 @@ while tap lt 3
   if tap eq 2
     alter vts5 dc = $&rail
   end
-  let const.low = 0.5*taps[tap]
-  let const.high = 1.5*taps[tap]
-  let const.step = 0
-  while step lt 8
-    let const.mid = (low+high)/2
-    alter rf0 = $&mid
-    tran 100p $&t_stop 0 200p
-    meas tran qread find v(q) at=$&t_capture
-    if qread gt rail/2
-      let const.high = mid
-    else
-      let const.low = mid
+  let const.rtap = taps[tap]
+  let const.low = 0.75*rtap
+  let const.high = 1.25*rtap
+  let const.steps = 7
+  let const.pass = 0
+  while pass lt 2
+    let const.seen_low = 0
+    let const.seen_high = 0
+    let const.step = 0
+    while step lt steps
+      let const.mid = (low+high)/2
+      alter rf0 = $&mid
+      tran 100p $&t_stop 0 200p
+      meas tran qread find v(q) at=$&t_capture
+      if qread gt rail/2
+        let const.high = mid
+        let const.seen_high = 1
+      else
+        let const.low = mid
+        let const.seen_low = 1
+      end
+      let const.step = step + 1
     end
-    let const.step = step + 1
+    let const.pass = 2
+    if seen_high eq 0
+      if high lt 1.4*rtap
+        alter rf0 = $&high
+        tran 100p $&t_stop 0 200p
+        meas tran qread find v(q) at=$&t_capture
+        if qread lt rail/2
+          let const.low = high
+          let const.high = 1.5*rtap
+          let const.steps = 6
+          let const.pass = 1
+        end
+      end
+    end
+    if seen_low eq 0
+      if low gt 0.6*rtap
+        alter rf0 = $&low
+        tran 100p $&t_stop 0 200p
+        meas tran qread find v(q) at=$&t_capture
+        if qread gt rail/2
+          let const.high = low
+          let const.low = 0.5*rtap
+          let const.steps = 6
+          let const.pass = 1
+        end
+      end
+    end
   end
   let const.flips[tap] = (low+high)/2
   let const.tap = tap + 1
@@ -108,40 +151,72 @@ meas tran vbls find v(xdut.blsc) at=$&t_latch
 meas tran vsense find v(xdut.xcore.sense) at=$&t_latch
 let const.centre = vsense - vbls
 
-* window of 5 mV about the centre, both ends checked first
-let const.low = centre - 5m
-let const.high = centre + 5m
-alter vf0 dc = $&low
-tran 100p $&t_stop 0 200p
-meas tran qread find v(q) at=$&t_capture
-let const.qlow = qread
-alter vf0 dc = $&high
-tran 100p $&t_stop 0 200p
-meas tran qread find v(q) at=$&t_capture
-let const.qhigh = qread
-if qlow lt rail/2
-  if qhigh gt rail/2
-    let const.step = 0
-    while step lt 9
-      let const.mid = (low+high)/2
-      alter vf0 dc = $&mid
-      tran 100p $&t_stop 0 200p
-      meas tran qread find v(q) at=$&t_capture
-      if qread gt rail/2
-        let const.high = mid
-      else
-        let const.low = mid
-      end
-      let const.step = step + 1
+* window of 5 mV about the centre, searched from its middle half
+* Bisection over +-2.5 mV in 8 steps (20 uV); an edge that no decision bounds
+* is read, and beyond it the outer 2.5 mV is bisected in 7 steps and its far
+* end read in turn: the grid of one bisection over +-5 mV in 9 steps, whose
+* two ends are checked. A latch that never decides prints no figure.
+let const.low = centre - 2.5m
+let const.high = centre + 2.5m
+let const.steps = 8
+let const.pass = 0
+let const.failed = 0
+while pass lt 2
+  let const.seen_low = 0
+  let const.seen_high = 0
+  let const.step = 0
+  while step lt steps
+    let const.mid = (low+high)/2
+    alter vf0 dc = $&mid
+    tran 100p $&t_stop 0 200p
+    meas tran qread find v(q) at=$&t_capture
+    if qread gt rail/2
+      let const.high = mid
+      let const.seen_high = 1
+    else
+      let const.low = mid
+      let const.seen_low = 1
     end
-    let const.v_offset = centre - (low+high)/2
-    let v_offset_mv = 1000*const.v_offset
-    print v_offset_mv
-  else
-    echo "offset: no decision of 1 at the window's high end"
+    let const.step = step + 1
   end
-else
-  echo "offset: no decision of 0 at the window's low end"
+  let const.pass = 2
+  if seen_high eq 0
+    alter vf0 dc = $&high
+    tran 100p $&t_stop 0 200p
+    meas tran qread find v(q) at=$&t_capture
+    if qread lt rail/2
+      if high lt centre + 4m
+        let const.low = high
+        let const.high = centre + 5m
+        let const.steps = 7
+        let const.pass = 1
+      else
+        echo "offset: no decision of 1 at the window's high end"
+        let const.failed = 1
+      end
+    end
+  end
+  if seen_low eq 0
+    alter vf0 dc = $&low
+    tran 100p $&t_stop 0 200p
+    meas tran qread find v(q) at=$&t_capture
+    if qread gt rail/2
+      if low gt centre - 4m
+        let const.high = low
+        let const.low = centre - 5m
+        let const.steps = 7
+        let const.pass = 1
+      else
+        echo "offset: no decision of 0 at the window's low end"
+        let const.failed = 1
+      end
+    end
+  end
+end
+if failed eq 0
+  let const.v_offset = centre - (low+high)/2
+  let v_offset_mv = 1000*const.v_offset
+  print v_offset_mv
 end
 .endc
 .end

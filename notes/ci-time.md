@@ -21,6 +21,7 @@ stepping then spent some 230 of them.
 |--------|-------|--------|
 | gmin stepping skipped as well (`.option noopiter gminsteps=0`): source stepping finds the point in about 120 iterations | flip, offset and model path decks | about 14 % of a flip sample, 7 % of an offset sample (CPU time of the 9 flip and 12 offset scratch decks below, on a machine shared with other runs) |
 | the offset window's ends checked only where no decision of the bisection bounds them | offset deck | 2 of 9 transients a sample |
+| the search bisects the middle half of its window first (flip 0.8 to 1.2 of the tap in 5 steps, offset +-2.5 mV in 5), reads the one edge that the flip lies beyond, and bisects that outer part (4 steps); the grid is the old one (0.6 to 1.4 in 6 steps, +-5 mV in 6) | flip, offset and model path decks | flip 4167 against 5636 CPU-seconds over three corners, offset 1420 against 2171, model 241 against 385 |
 
 The same 21 scratch decks (flip samples 2 to 4 and offset samples 0 and 2
 to 4 at every corner, from the sign-off run of 103dc4c) gave the same figures with source
@@ -32,6 +33,15 @@ printed. Checking the window's ends after the bisection gives the same
 figure for every sample whose flip lies inside the window, since the
 bisection's steps are the same; a latch that never decides still prints
 +-1000 mV (the planted fault discharge_inverted).
+
+The middle-half search was run as `signoff sim` of the flip and offset
+benches at tt, ss_cold and ff_hot (40 samples each) and of the model bench
+at the same corners, beside nothing else, and compared sample by sample with
+the clean-clone CI run of bb02b85: every flip point, every offset and every
+model figure is the same to the last digit printed (0 of 40 samples differ
+at each corner). The savings above set this run's CPU seconds against that
+CI run's wall seconds a run folder, each folder a single thread. The CI run
+of bb02b85 took 206 CPU-minutes in all on 8 cores.
 
 **Tried and left out.**
 
