@@ -84,10 +84,18 @@ let rfuse = 0
 let qquiet = 0
 let vin_pk_mv = 0
 let bits_changed = 0
+let mod_pk_mv = 0
+let gain = 0
+let dout_low = 0
+let din_low = 0
+let dquiet = 0
+let dsine = 0
+let t_end = t_latch + 1n
 compose taps values 0 0 0
 compose nominal values 1 2 5
 compose fuses values 500 10k
 save v(q) v(vdd) v(ct1) v(ct2) v(ct5)
+save v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.blsc) v(xdut.xcore.sense)
 
 * burst starts, 5 and 1 ns before the decision
 * Over starts from 15 ns before the decision to 4 ns into the latch's
@@ -308,7 +316,81 @@ while tap lt 3
     echo "disturb $&tap_k kohm tap, $&rfuse ohm fuse: reads $&qquiet quiet and $&qread under the burst at $&phase_deg degrees"
     let const.fuse = fuse + 1
   end
+
+  * the row's figure before R22, printed for comparison and judged by no row
+  * The preamplifier's differential output at the latch clock's rise, under
+  * a sine and a cosine burst starting 5 and 10 ns before it, less its quiet
+  * value, divided by the gain there from fuses 2 % either side of the tap:
+  * the modulation of a fixed fuse's signal (500 ohm, 10 kohm and the tap),
+  * not a shift of the threshold (notes/disturbance-threshold.md). The
+  * bursts are zero before their start, as above.
+  alter vf0 dc = 0
+  alter @vsub[sin] = [ 0 0 100meg 1n 5e7 0 ]
+  alter @vnw[sin] = [ 0 0 100meg 1n 5e7 0 ]
+  alter @vsubh[pwl] = [ 0 0 1n 0 1.01n 0 ]
+  alter @vnwh[pwl] = [ 0 0 1n 0 1.01n 0 ]
+  let rlow = 0.98*rtap
+  alter rf0 = $&rlow
+  tran 20p $&t_end 0 200p
+  let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+  let din = v(xdut.blsc) - v(xdut.xcore.sense)
+  meas tran mlow find dout at=$&t_latch
+  meas tran ilow find din at=$&t_latch
+  let const.dout_low = mlow
+  let const.din_low = ilow
+  let rhigh = 1.02*rtap
+  alter rf0 = $&rhigh
+  tran 20p $&t_end 0 200p
+  let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+  let din = v(xdut.blsc) - v(xdut.xcore.sense)
+  meas tran mhigh find dout at=$&t_latch
+  meas tran ihigh find din at=$&t_latch
+  let const.gain = (mhigh - dout_low)/(ihigh - din_low)
+  let const.fuse = 0
+  while fuse lt 3
+    let const.rfuse = rtap
+    if fuse lt 2
+      let const.rfuse = fuses[fuse]
+    end
+    alter rf0 = $&rfuse
+    alter @vsub[sin] = [ 0 0 100meg 1n 5e7 0 ]
+    alter @vnw[sin] = [ 0 0 100meg 1n 5e7 0 ]
+    alter @vsubh[pwl] = [ 0 0 1n 0 1.01n 0 ]
+    alter @vnwh[pwl] = [ 0 0 1n 0 1.01n 0 ]
+    tran 20p $&t_end 0 200p
+    let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+    meas tran mquiet find dout at=$&t_latch
+    let const.dquiet = mquiet
+    let const.item = 0
+    while item lt 2
+      let const.start = t_latch - 5n*(1 + item)
+      let const.start_end = start + 10p
+      alter @vsub[sin] = [ 0 10m 100meg $&start 5e7 0 ]
+      alter @vnw[sin] = [ 0 10m 100meg $&start 5e7 0 ]
+      alter @vsubh[pwl] = [ 0 0 1n 0 1.01n 0 ]
+      alter @vnwh[pwl] = [ 0 0 1n 0 1.01n 0 ]
+      tran 20p $&t_end 0 200p
+      let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+      meas tran msine find dout at=$&t_latch
+      let const.dsine = msine
+      alter @vsub[sin] = [ 0 10m 100meg $&start 5e7 90 ]
+      alter @vnw[sin] = [ 0 10m 100meg $&start 5e7 90 ]
+      alter @vsubh[pwl] = [ 0 -10m $&start -10m $&start_end 0 ]
+      alter @vnwh[pwl] = [ 0 -10m $&start -10m $&start_end 0 ]
+      tran 20p $&t_end 0 200p
+      let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+      meas tran mcosine find dout at=$&t_latch
+      let vmod = 1000*sqrt((dsine - dquiet)^2 + (mcosine - dquiet)^2)/gain
+      if vmod gt mod_pk_mv
+        let const.mod_pk_mv = vmod
+      end
+      let const.item = item + 1
+    end
+    let const.fuse = fuse + 1
+  end
+  let gain_r = floor(100*gain + 0.5)/100
+  echo "disturb $&tap_k kohm tap: preamplifier gain $&gain_r at the latch clock's rise"
   let const.tap = tap + 1
 end
-print vin_pk_mv bits_changed
+print vin_pk_mv bits_changed mod_pk_mv
 .endc

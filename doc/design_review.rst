@@ -96,13 +96,14 @@ R22  high     the disturbance row fails on a fixed 500 ohm fuse, where    the fi
 R23  high     the latch's evaluation halves the preamplifier's output     a second stage (amp2) takes the kick; the preamplifier's input   offset_sigma,
               before the decision and kicks the fuse through BLS          resistors dropped                                                fuse_current_peak, flip rows
 R24  medium   offset sigma 0.62 mV from 40 samples, inside its own        design to 0.55 mV; 200 samples at the worst corner recorded      offset_sigma; note
-              scatter against 0.7 mV                                                                                                       offset-200-samples
+              scatter against 0.7 mV                                                                                                       offset-sigma-200 
 R25  medium   the mirror is not cascoded: BL's swing reaches PM and       cascodes over the degenerated units, biased from IREF            flip rows, read_all;
               FORCE through the outputs' Cgd                                                                                               note mirror-cascode
 R26  medium   SENSE runs beside VNW for 52 um, BLS does not: the n-well   SENSE and BLS routed as a pair of equal length between VSS       extraction; disturbance;
               burst reaches the reference input alone                     shields                                                          note sense-bls-routing
 R27  medium   make read fails on a fresh clone (no GDS built) and runs    make read builds the layout and reads the three modes alone;     make read in a fresh clone
               the routed sequencer for 20 minutes                         the whole IP's supply is make supply
-R28  medium   CI took 198 CPU-minutes, over a 2-core machine's 180        searches skip gmin stepping; the offset window's ends checked    CI time in the README;
-                                                                          only where the bisection leaves them open                        note ci-time
+R28  medium   CI took 198 CPU-minutes, over a 2-core machine's 180        searches skip gmin stepping and bisect the middle half of their  CI time in the README;
+                                                                          window first, on the same grid; the offset window's ends         note ci-time
+                                                                          checked only where the bisection leaves them open
 ==== ======== =========================================================== ================================================================ ==============================

@@ -90,38 +90,53 @@ point on the 5k tap at tt was the same and the shifts moved by at most 12 uV.
 ## Figures
 
 Runs of the bench as committed, `signoff sim signoff/efuse.toml disturb
---corner C` (extracted core, nominal, one run a corner). Shifts are in uV
+--corner C` on 2026-12-26 (extracted core with amp2, the cascoded mirror and
+SENSE and BLS routed as a pair; nominal, one run a corner). Shifts are in uV
 for the sine and the cosine burst, then the peak over phase. The quiet flip
 point is given on the meter source with F0 at the tap's resistance, and as a
 share of the tap's voltage.
 
 | corner | tap | quiet flip | 5 ns before | 1 ns before | reads changed |
 |--------|-----|-----------|-------------|-------------|---------------|
-| tt      | 1k (1004 ohm) | -427 uV, -2.83 %  | +25, -25, 35    | -25, -25, 35  | 0 of 2 |
-| tt      | 2k (2008 ohm) | -679 uV, -2.25 %  | +75, -25, 79    | -75, -25, 79  | 0 of 2 |
-| tt      | 5k (5020 ohm) | -2134 uV, -2.83 % | +125, +125, 177 | -25, -25, 35  | 0 of 2 |
-| ss_cold | 1k (1097 ohm) | -619 uV, -3.76 %  | +25, -25, 35    | +25, +25, 35  | 0 of 2 |
-| ss_cold | 2k (2195 ohm) | -1013 uV, -3.08 % | +75, -75, 106   | -25, +25, 35  | 0 of 2 |
-| ss_cold | 5k (5487 ohm) | -3294 uV, -4.00 % | +175, +25, 177  | -75, +25, 79  | 0 of 2 |
-| ff_hot  | 1k (918 ohm)  | -488 uV, -3.54 %  | +75, +25, 79    | -25, +25, 35  | 0 of 2 |
-| ff_hot  | 2k (1837 ohm) | -652 uV, -2.36 %  | +25, +25, 35    | -75, -75, 106 | 0 of 2 |
-| ff_hot  | 5k (4592 ohm) | -1691 uV, -2.46 % | +75, +175, 190  | -25, -75, 79  | 0 of 2 |
+| tt      | 1k (1004 ohm) | -127 uV, -0.84 % | +25, +75, 79    | -75, -75, 106   | 0 of 2 |
+| tt      | 2k (2008 ohm) | -179 uV, -0.59 % | -25, +125, 127  | -75, -125, 146  | 0 of 2 |
+| tt      | 5k (5020 ohm) | +16 uV, +0.02 %  | -125, +125, 177 | -75, -125, 146  | 0 of 2 |
+| ss_cold | 1k (1097 ohm) | -169 uV, -1.03 % | +75, +75, 106   | -75, -25, 79    | 0 of 2 |
+| ss_cold | 2k (2195 ohm) | -313 uV, -0.95 % | +25, +75, 79    | -125, -75, 146  | 0 of 2 |
+| ss_cold | 5k (5487 ohm) | -444 uV, -0.54 % | -25, +125, 127  | -175, -125, 215 | 0 of 2 |
+| ff_hot  | 1k (918 ohm)  | -188 uV, -1.37 % | -25, +125, 127  | -25, -75, 79    | 0 of 2 |
+| ff_hot  | 2k (1837 ohm) | -252 uV, -0.91 % | -75, +125, 146  | -75, -125, 146  | 0 of 2 |
+| ff_hot  | 5k (4592 ohm) | -41 uV, -0.06 %  | -225, +75, 237  | -75, -175, 190  | 0 of 2 |
 
-The row's figures follow.
+The row's figures follow, with the figure that the row had before (below).
 
-| corner | vin_pk_mv | bits_changed |
-|--------|-----------|--------------|
-| tt      | 0.177 | 0 |
-| ss_cold | 0.177 | 0 |
-| ff_hot  | 0.190 | 0 |
+| corner | vin_pk_mv | bits_changed | mod_pk_mv, the earlier figure |
+|--------|-----------|--------------|-------------------------------|
+| tt      | 0.177 | 0 | 1.546 |
+| ss_cold | 0.215 | 0 | 1.408 |
+| ff_hot  | 0.237 | 0 | 1.627 |
 
 The bench's shifts land on odd multiples of 25 uV, since each burst's
 window is a 50 uV stride from the quiet point, so a shift near zero reads
-25 uV and its peak over phase 35 uV. The 5k tap's peaks 5 ns before the
-decision lie within 50 uV of the study above (149, 181 and 144 uV there).
-Earlier states of the bench, with other strides and the SR pair free, read
-0.106, 0.177 and 0.146 mV at the three corners from the same circuit: the
-figure moves within its resolution, far inside the 1 mV limit.
+25 uV and its peak over phase 35 uV. The study above was run on the core
+before amp2 and the cascoded mirror were merged; there the 5k tap's peaks
+5 ns before the decision were 149, 181 and 144 uV, here 177, 127 and
+237 uV. Earlier states of the bench and circuit read 0.106 to 0.190 mV at
+the three corners: the figure moves by a few of its 50 uV steps, far inside
+the 1 mV limit.
+
+**The earlier figure, printed beside the row's.** After the row's own
+search, the bench runs the row's earlier measurement on the same circuit
+and prints it as mod_pk_mv, which no row judges: the preamplifier's
+differential output at the latch clock's rise under a sine and a cosine
+burst starting 5 and 10 ns before it, less its quiet value, divided by the
+gain there (from fuses 2 % either side of the tap: 4.6 to 5.0 at tt, 5.2 to
+5.7 at ss_cold, 3.6 to 3.8 at ff_hot), over 500 ohm, 10 kohm and tap-valued
+fuses, the bursts zero before their start. On the landed core before amp2
+it read 1.15 mV at ff_hot (1.01 at tt and ss_cold); on this circuit 1.41 to
+1.63 mV, against a threshold shift of 0.18 to 0.24 mV: the fixed fuses'
+signals are modulated by some 2 % while the threshold moves by a few tens
+of microvolts a millivolt of burst.
 
 ## Waveforms
 
@@ -159,16 +174,18 @@ one thread, on the shared machine:
 
 | run | tt | ss_cold | ff_hot | transients a corner |
 |-----|----|---------|--------|---------------------|
-| old bench | 83 s | 101 s | 93 s | 52 |
-| this bench | 108 s | 105 s | 108 s | 57, 58, 59 |
+| old bench, core before amp2 | 83 s | 101 s | 93 s | 52 |
+| this bench without the earlier figure, core before amp2 | 108 s | 105 s | 108 s | 57, 58, 59 |
+| this bench, the merged core (2026-12-26) | 217 s | 249 s | 273 s | 121, 120, 124 |
 
-The old and new benches at tt ran side by side (1.31 times); the new
-bench's ss_cold and ff_hot runs ran side by side with each other, the old
-bench's earlier under another load, and the old bench alone at tt took 83 to
-114 s over the day. A last run of each corner, printing the same figures,
-took 116, 108 and 114 s with another run beside it. Each transient costs about as much as one of the old
-bench's (29.5 ns at a 1 ns maximum step against 31 ns at 200 ps). The bench
-stays small by its narrow windows (a 50 uV stride from the quiet point finds
-most burst windows in one or two runs, with no bisection after), two starts,
-and transients that start at the discharge's release with the operating
-point's failing first Newton run skipped.
+The last row's tt run ran beside three flip runs of one sample, its
+ss_cold and ff_hot runs beside each other; the earlier figure's 51 short
+transients a corner (21 ns each) take some 35 s of it, and the merged core
+(amp2 and the cascodes) makes each transient dearer. The clean-clone CI run
+of bb02b85, without the earlier figure, spent 547 s of wall time on this
+bench over three corners. Each transient of the search costs about as much
+as one of the old bench's (29.5 ns at a 1 ns maximum step against 31 ns at
+200 ps). The bench stays small by its narrow windows (a 50 uV stride from
+the quiet point finds most burst windows in one or two runs, with no
+bisection after), two starts, and transients that start at the discharge's
+release with the operating point's failing first Newton run skipped.
