@@ -48,3 +48,28 @@ cascoded mirror and SENSE and BLS routed as a pair, gave -0.61 dB at tt
 84 uV with the well at VNW against 79 uV tied. The bursts reach the decision
 mostly through capacitance, which the reverse bias does not weaken, so the
 stretch row stays missed and gates nothing.
+
+**What the body effect alone can give.** The rbb bench prints, at its
+operating point (discharge held, inputs near 0, as at the read's start),
+gmb/gm of one finger group of each input pair, from the kit's PSP model
+(`signoff sim signoff/efuse.toml rbb --corner C`, 2026-12-26):
+
+| corner | V_SB, well at VNW | gmb/gm, well at VNW | gmb/gm, well at CS | 20 log of their ratio | rbb_benefit |
+|--------|-------------------|---------------------|--------------------|-----------------------|-------------|
+| ss_cold | 0.567 V  | 0.146 | 0.182 | 1.95 dB | not found (below) |
+| tt      | 0.726 V  | 0.140 | 0.188 | 2.53 dB | -0.61 dB |
+| ff_hot  | 0.921 V  | 0.139 | 0.210 | 3.58 dB | +0.33 dB |
+
+At ss_cold the bench's searches found no flip point: its window is set for
+the 2 kohm fuse against the tt ladder's 2008 ohm, and at ss_cold (2195 ohm)
+the quiet flip point lies outside it, so only the operating point's figures
+came out of that run. The row is judged at tt only.
+
+If every bit of the burst reached the decision by modulating the pair's
+body-source voltage by the same amount in both paths, the reverse-biased
+well would turn it into 2.5 dB less drain current at tt, the stretch row's
+corner: less than the 3 dB the row asks, so the row is out of reach by the
+body effect alone, even before the capacitive paths that the reverse bias
+does not touch (which the measured -0.61 dB shows to dominate). No further
+try at the row was made on that account. At ff_hot the bound is 3.6 dB and
+the bench gave +0.33 dB.
