@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 BUILD    := build
 
-.PHONY: all rtl layout read supply logic rules datasheet flow gates test-flow-netlist test test-datasheet test-flow test-seq test-cosim test-generated test-model test-logic test-rules clean
+.PHONY: all rtl layout read supply logic rules datasheet kick flow gates test-flow-netlist test test-datasheet test-flow test-seq test-cosim test-generated test-model test-logic test-rules clean
 
 # The routed sequencer's transistor netlist is part of the build: the read
 # bench runs it at tt for the whole IP's supply.
@@ -129,6 +129,14 @@ DATE   ?= $(shell date +%Y-%m-%d)
 datasheet:
 	$(PYTHON) doc/plots.py --run $(RUN) --commit $(COMMIT) --date $(DATE)
 	$(PYTHON) doc/datasheet.py --run $(RUN) --commit $(COMMIT) --date $(DATE)
+
+# the latch's kick on the preamplifier's outputs: benches/kick.sp at ss_cold
+# and ff_hot, drawn into the note on the second stage (design time, not CI)
+kick: layout
+	for corner in ss_cold ff_hot; do \
+	    signoff sim signoff/efuse.toml kick --corner $$corner --out $(BUILD)/kick/$$corner || exit 1; \
+	done
+	$(PYTHON) doc/kick_plot.py --run $(BUILD)/kick --commit $(COMMIT) --date $(DATE)
 
 # datasheet generator: known answers and inputs that must fail
 test-datasheet:

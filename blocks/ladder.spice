@@ -85,9 +85,10 @@ xr_5c n5c  tap2 SUB rppd w=2u l=7.5u
 
 * BL's wire load, matched
 * The column select's BL carries about 180 fF of wire to SUB, less what the
-* drawn FORCE and SENSE carry beyond the core's BL and BLS. With the
-* preamplifier's gates behind 1 kohm, 6 x 6 um settles SENSE with BLS
-* (11 x 11 um left SENSE 1.6 mV behind at the latch clock, 5k tap, ss_cold,
-* extracted).
-xcmatch FORCE SUB cap_cmim w=6u l=6u ; 1.5 fF/um2
+* drawn FORCE and SENSE carry beyond the core's BL and BLS. 5 x 5 um
+* settles SENSE with BLS on the 5k tap at ss_cold (11 x 11 um left SENSE
+* 1.6 mV behind at the latch clock, 6 x 6 um 0.12 mV, extracted), and keeps
+* the preamplifier's difference within 9.5 % from the latch clock to the
+* decision at ss_cold (notes/flip-reference-mim.md).
+xcmatch FORCE SUB cap_cmim w=5u l=5u ; 1.5 fF/um2
 .ends ladder

@@ -615,9 +615,9 @@ def draw_ladder():
     cols = wire(top, rows, chans, ports, top.bbox().bottom * 0.001, rows[5].y)
     PORTS["ladder"] = cols
 
-    # BL's wire load: cap_cmim 6 x 6 right of the rppd row, on M5/TopMetal1
+    # BL's wire load: cap_cmim 5 x 5 right of the rppd row, on M5/TopMetal1
     xm, ym = 33.0, 32.0                                  # MIM corner
-    place(top, pcell("cmim", w="6u", l="6u"), xm, ym)
+    place(top, pcell("cmim", w="5u", l="5u"), xm, ym)
     xf, yf = cols["FORCE"][0], ym + 3.5                  # FORCE: M3 -> TopMetal1
     xt = xm - 2.1                                        # TopVia1 1.5 off the M5 plate
     via3(top, xf, yf)

@@ -129,7 +129,7 @@ Every tap is within the 3 % aimed at. Before amp2, the 10 kohm input
 resistors that held the latch's kick gave the preamplifier's input a time
 constant of about 10 ns, and the nominal flip reached -5.6 % on the 5k tap at
 ss_cold (R23; notes/latch-kick-second-stage.md). Dropping them left FORCE's
-MIM too large for the drawn wiring, so SENSE lagged BLS; it is now 6 x 6 um
+MIM too large for the drawn wiring, so SENSE lagged BLS; it is now 5 x 5 um
 (notes/flip-reference-mim.md).
 
 The supply current covers the whole IP at tt. The read bench (a command

@@ -29,3 +29,12 @@ the edited netlist. With the 6 um MIM drawn and the input resistors dropped,
 the nominal flip error is -0.6, -0.6 and +0.6 % at tt, -0.6 % at every tap at
 ss_cold, and -1.9, -0.6 and -0.6 % at ff_hot (flip bench, samples 0,
 extracted core).
+
+**Later: 5 x 5 um.** On the core as it now stands (amp2, no input
+resistors, the cascoded mirror, SENSE and BLS as a pair), the
+preamplifier's difference at ss_cold still grew by 10.1 % from the latch
+clock's edge to the decision with 6 x 6 um, nearly all of it settling
+(latch-kick-second-stage.md, benches/kick.sp). The MIM is now 5 x 5 um:
+9.5 %, and the nominal flip error is -0.6, -0.6 and +0.6 % at tt, -0.6 % at
+every tap at ss_cold, and -1.9, -0.6 and +0.6 % at ff_hot (flip bench,
+samples 0, extracted core, 2026-12-26).
