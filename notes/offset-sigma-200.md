@@ -31,3 +31,9 @@ from -1.33 to +1.17 mV and no sample outside the search window (413 s on
 8 cores, 51 CPU-minutes). The 95 % interval of that sigma (chi-square, 199
 degrees of freedom) is 0.45 to 0.55 mV, so the row holds with 0.70 of its
 limit, and the design figure of 0.55 mV holds at the interval's top.
+
+**With FORCE's MIM at 5 x 5 um** (the design as it now stands), the same
+command on 2026-12-26 gave a sigma of 0.486 mV and a mean of -0.113 mV over
+200 samples at ff_hot, offsets from -1.17 to +1.33 mV, none outside the
+search window (316 s on 8 cores, 40 CPU-minutes); the 95 % interval is 0.44
+to 0.54 mV.
