@@ -633,6 +633,54 @@ def draw_ladder():
 
 
 # ------------------------------------------------------------
+# enable and tail of a PMOS-pair stage (preamp, amp2): xmbenn and xmcsoff on
+# the NMOS row at y_nb, xmbenp and the tail units (8u/4u) on the PMOS row at
+# y_tb, the BENB riser at x_bb; returns the tail row's right end.
+def enable_and_tail(top, x_bp, x_t0, x_bb, y_nb, y_tb, yA, yB, yT, tails):
+    nmos_ = mos("nmos", 0.5, 0.13)
+    for xd, s0, s1 in ((x_bp, "VSS", "BENB"), (x_t0, "VSS", "CS")):
+        place(top, nmos_, xd, y_nb)
+        for xs, net in zip(strips(0.13), (s0, s1)):
+            m1v(top, xd + xs, y_nb, yA[net])
+            via1n(top, xd + xs, yA[net])
+    xg_b = x_bp + gates(0.13)[0]
+    yg_n = gate_pad(top, xg_b, 0.13, y_nb + 0.5, +1)
+    xg_c = x_t0 + gates(0.13)[0]
+    gate_pad(top, xg_c, 0.13, y_nb + 0.5, +1)
+    m1v(top, xg_c, yg_n, yB["BENB"], w=0.2)
+    via1n(top, xg_c, yB["BENB"])
+
+    # PMOS row: xmbenp, then the tail units
+    place(top, mos("pmos", 1.0, 0.13), x_bp, y_tb)
+    yg_p = gate_pad(top, xg_b, 0.13, y_tb, -1)
+    m1v(top, xg_b, yg_n, yg_p, w=0.2)
+    via1n(top, xg_b, yB["BEN"])
+    m2h(top, yB["BEN"], 0.0, xg_b + 0.2)                 # BEN port, left edge
+    for xs, net in zip(strips(0.13), ("VDD", "BENB")):
+        m1v(top, x_bp + xs, y_tb + 1.0, yT[net])
+        via1n(top, x_bp + xs, yT[net])
+    m3v(top, x_bb, yA["BENB"], yT["BENB"])
+    for y in (yA["BENB"], yB["BENB"], yT["BENB"]):
+        via2n(top, x_bb, y)
+    m2h(top, yA["BENB"], x_bp + strips(0.13)[1] - 0.2, x_bb + 0.2)
+    m2h(top, yB["BENB"], x_bb - 0.2, xg_c + 0.2)
+    m2h(top, yT["BENB"], x_bp + strips(0.13)[1] - 0.2, x_bb + 0.2)
+    tail = mos("pmos", 8.0, 4.0)
+    for k in range(tails):
+        xd = x_t0 + k * (act_w(4.0) + GT)
+        place(top, tail, xd, y_tb)
+        xg = xd + gates(4.0)[0]
+        yg = gate_pad(top, xg, 4.0, y_tb, -1)
+        m1v(top, xg, yg, yB["PBIAS"], w=0.2)
+        via1n(top, xg, yB["PBIAS"])
+        for xs, net in zip(strips(4.0), ("VDD", "CS")):
+            via1n(top, xd + xs, yT[net])
+    x_t1 = xd + act_w(4.0)
+    box(top, "pSD", x_bp - 0.18, y_tb - 0.3, x_t1 + 0.18, y_tb + 8.3)
+    return x_t1
+
+
+# ------------------------------------------------------------
 # preamp: input risers | core column (NMOS, tail well, NWIN well with
 # the pair DBAABBAABD under DABBAABBAD) | risers | loads; ports on the left edge.
 GT = 0.6        # between tail devices
@@ -695,49 +743,11 @@ def draw_preamp():
         via2n(top, xin[net], yD[gate])
     x_g0 = xin["INP"] - 0.2
 
-    # ---- NMOS: xmbenn under xmbenp, xmcsoff beside
+    # ---- enable and tail: xmbenn under xmbenp, xmcsoff beside; VNW well
     x_bp = row_x0
     x_t0 = g5(x_bp + act_w(0.13) + 0.9)
     x_bb = g5(x_bp + act_w(0.13) + 0.45)         # BENB riser
-    nmos_ = mos("nmos", 0.5, 0.13)
-    for xd, s0, s1 in ((x_bp, "VSS", "BENB"), (x_t0, "VSS", "CS")):
-        place(top, nmos_, xd, y_nb)
-        for xs, net in zip(strips(0.13), (s0, s1)):
-            m1v(top, xd + xs, y_nb, yA[net])
-            via1n(top, xd + xs, yA[net])
-    xg_b = x_bp + gates(0.13)[0]
-    yg_n = gate_pad(top, xg_b, 0.13, y_nb + 0.5, +1)
-    xg_c = x_t0 + gates(0.13)[0]
-    gate_pad(top, xg_c, 0.13, y_nb + 0.5, +1)
-    m1v(top, xg_c, yg_n, yB["BENB"], w=0.2)
-    via1n(top, xg_c, yB["BENB"])
-
-    # ---- VNW well: xmbenp, tail xmt1..5
-    place(top, mos("pmos", 1.0, 0.13), x_bp, y_tb)
-    yg_p = gate_pad(top, xg_b, 0.13, y_tb, -1)
-    m1v(top, xg_b, yg_n, yg_p, w=0.2)
-    via1n(top, xg_b, yB["BEN"])
-    for xs, net in zip(strips(0.13), ("VDD", "BENB")):
-        m1v(top, x_bp + xs, y_tb + 1.0, yT[net])
-        via1n(top, x_bp + xs, yT[net])
-    m3v(top, x_bb, yA["BENB"], yT["BENB"])
-    for y in (yA["BENB"], yB["BENB"], yT["BENB"]):
-        via2n(top, x_bb, y)
-    m2h(top, yA["BENB"], x_bp + strips(0.13)[1] - 0.2, x_bb + 0.2)
-    m2h(top, yB["BENB"], x_bb - 0.2, xg_c + 0.2)
-    m2h(top, yT["BENB"], x_bp + strips(0.13)[1] - 0.2, x_bb + 0.2)
-    tail = mos("pmos", 8.0, 4.0)
-    for k in range(5):
-        xd = x_t0 + k * (act_w(4.0) + GT)
-        place(top, tail, xd, y_tb)
-        xg = xd + gates(4.0)[0]
-        yg = gate_pad(top, xg, 4.0, y_tb, -1)
-        m1v(top, xg, yg, yB["PBIAS"], w=0.2)
-        via1n(top, xg, yB["PBIAS"])
-        for xs, net in zip(strips(4.0), ("VDD", "CS")):
-            via1n(top, xd + xs, yT[net])
-    x_t1 = xd + act_w(4.0)                       # tail row right end
-    box(top, "pSD", x_bp - 0.18, y_tb - 0.3, x_t1 + 0.18, y_tb + 8.3)
+    x_t1 = enable_and_tail(top, x_bp, x_t0, x_bb, y_nb, y_tb, yA, yB, yT, 5)   # tail xmt1..5
     tw = g5(x_t1 - x_bp)
     place(top, pcell("ntap1", w=f"{tw:g}u", l="1u"), x_bp, y_vt)
     box(top, "NWell", x_bp - 0.6, y_tb - 0.4, x_bp + tw + 0.6, y_nw1)
@@ -823,7 +833,6 @@ def draw_preamp():
         dummy_res(top, xa, 2.0, y_bl - (L_LOAD + 2.0), y_bl)
 
     # ---- ports on the left edge, M2
-    m2h(top, yB["BEN"], 0.0, xg_b + 0.2)
     m2h(top, yB["PBIAS"], 0.0, x_t1 - 2.34 + 0.2)
     m2h(top, yT["VDD"], 0.0, x_t1 - 4.53 + 0.2)
     tap_strip(top, y_vt + 0.5, x_bp, x_bp + tw, 0.0, x_bp + tw)
@@ -899,45 +908,8 @@ def draw_amp2():
     xs_ld = [x_ld] + [x_ld + 1.0 + RG + k * (2.18 + RG) for k in range(5)]
     x_right = g5(xs_ld[5] + 1.0 + 0.8)
 
-    # ---- NMOS: xmbenn, xmcsoff beside it
-    nmos_ = mos("nmos", 0.5, 0.13)
-    for xd, s0, s1 in ((x_bp, "VSS", "BENB"), (x_t0, "VSS", "CS")):
-        place(top, nmos_, xd, y_nb)
-        for xs, net in zip(strips(0.13), (s0, s1)):
-            m1v(top, xd + xs, y_nb, yA[net])
-            via1n(top, xd + xs, yA[net])
-    xg_b = x_bp + gates(0.13)[0]
-    yg_n = gate_pad(top, xg_b, 0.13, y_nb + 0.5, +1)
-    xg_c = x_t0 + gates(0.13)[0]
-    gate_pad(top, xg_c, 0.13, y_nb + 0.5, +1)
-    m1v(top, xg_c, yg_n, yB["BENB"], w=0.2)
-    via1n(top, xg_c, yB["BENB"])
-
-    # ---- PMOS: xmbenp, tail xmt1, xmt2
-    place(top, mos("pmos", 1.0, 0.13), x_bp, y_tb)
-    yg_p = gate_pad(top, xg_b, 0.13, y_tb, -1)
-    m1v(top, xg_b, yg_n, yg_p, w=0.2)
-    via1n(top, xg_b, yB["BEN"])
-    for xs, net in zip(strips(0.13), ("VDD", "BENB")):
-        m1v(top, x_bp + xs, y_tb + 1.0, yT[net])
-        via1n(top, x_bp + xs, yT[net])
-    m3v(top, x_bb, yA["BENB"], yT["BENB"])
-    for y in (yA["BENB"], yB["BENB"], yT["BENB"]):
-        via2n(top, x_bb, y)
-    m2h(top, yA["BENB"], x_bp + strips(0.13)[1] - 0.2, x_bb + 0.2)
-    m2h(top, yB["BENB"], x_bb - 0.2, xg_c + 0.2)
-    m2h(top, yT["BENB"], x_bp + strips(0.13)[1] - 0.2, x_bb + 0.2)
-    tail = mos("pmos", 8.0, 4.0)
-    for k in range(2):
-        xd = x_t0 + k * (act_w(4.0) + GT)
-        place(top, tail, xd, y_tb)
-        xg = xd + gates(4.0)[0]
-        yg = gate_pad(top, xg, 4.0, y_tb, -1)
-        m1v(top, xg, yg, yB["PBIAS"], w=0.2)
-        via1n(top, xg, yB["PBIAS"])
-        for xs, net in zip(strips(4.0), ("VDD", "CS")):
-            via1n(top, xd + xs, yT[net])
-    box(top, "pSD", x_bp - 0.18, y_tb - 0.3, x_t1 + 0.18, y_tb + 8.3)
+    # ---- enable and tail: xmbenn under xmbenp, xmcsoff beside
+    enable_and_tail(top, x_bp, x_t0, x_bb, y_nb, y_tb, yA, yB, yT, 2)          # tail xmt1, xmt2
 
     # ---- pair: DABBAD over DBAABD, dummies on CS
     # Each side is four devices on one centroid; the gate stubs of the two
@@ -1032,7 +1004,6 @@ def draw_amp2():
         dummy_res(top, xa, 1.0, y_bi - (L_HALF + 1.0), y_bi)
 
     # ---- ports on the left edge, M2
-    m2h(top, yB["BEN"], 0.0, xg_b + 0.2)
     m2h(top, yB["PBIAS"], 0.0, x_t1 - 2.34 + 0.2)
     m2h(top, yT["VDD"], 0.0, x_t1 - 4.53 + 0.2)
 
