@@ -38,13 +38,17 @@ let high = 0
 let mid = 0
 let step = 0
 let steps = 0
-let pass = 0
-let seen_low = 0
-let seen_high = 0
+let low_known = 0
+let high_known = 0
+let half = 0
+let cell = 0
+let busy = 0
+let edge = 0
 let tap = 0
 let rail = 0
 compose flips values 0 0 0
 compose taps values 0 0 0
+compose halves values 0.2 0.1 0.05
 save v(q) v(vdd) v(ct1) v(ct2) v(ct5)
 
 * tap resistances
@@ -55,13 +59,15 @@ let const.taps[2] = v(ct5)/15u
 let const.rail = v(vdd)
 
 * one read of F0 a search step, from the settled bias
-* Bisection over 0.8 to 1.2 of the tap, 5 steps: 1.25 % of the tap, under a
-* tenth of the spread that the rows judge. A search that decided one way
-* only reads that edge of the window, and where the flip lies beyond it
-* bisects on over 0.6 to 0.8 or 1.2 to 1.4 in 4 steps. The steps fall on
-* the grid of one bisection over 0.6 to 1.4 in 6 steps, so every flip is
-* that bisection's, one read or two cheaper. alter keeps the circuit and its
-* mismatch draw, so every step tests the same sample.
+* Each tap's search bisects a window about the tap as wide as that tap's
+* spread needs (0.8 to 1.2 at 1k, 0.9 to 1.1 at 2k, 0.95 to 1.05 at 5k) onto
+* 1.25 % of the tap, under a tenth of the spread that the rows judge. Where
+* every decision went one way, it reads the window's edge on that side, and
+* where the flip lies beyond it bisects the band out to a window twice as
+* wide, up to 0.6 to 1.4. Every step falls on the grid of one bisection over
+* 0.6 to 1.4 in 6 steps, so every flip is that bisection's, in fewer reads.
+* alter keeps the circuit and its mismatch draw, so every step tests the
+* same sample.
 let const.tap = 0
 while tap lt 3
   alter vts1 dc = 0
@@ -77,13 +83,19 @@ while tap lt 3
     alter vts5 dc = $&rail
   end
   let const.rtap = taps[tap]
-  let const.low = 0.8*rtap
-  let const.high = 1.2*rtap
-  let const.steps = 5
-  let const.pass = 0
-  while pass lt 2
-    let const.seen_low = 0
-    let const.seen_high = 0
+  let const.half = halves[tap]
+  let const.low = (1 - half)*rtap
+  let const.high = (1 + half)*rtap
+  let const.low_known = 0
+  let const.high_known = 0
+  let const.steps = 0
+  let const.cell = 2*half
+  while cell gt 0.0126
+    let const.cell = cell/2
+    let const.steps = steps + 1
+  end
+  let const.busy = 1
+  while busy gt 0
     let const.step = 0
     while step lt steps
       let const.mid = (low+high)/2
@@ -92,39 +104,54 @@ while tap lt 3
       meas tran qread find v(q) at=$&t_capture
       if qread gt rail/2
         let const.high = mid
-        let const.seen_high = 1
+        let const.high_known = 1
       else
         let const.low = mid
-        let const.seen_low = 1
+        let const.low_known = 1
       end
       let const.step = step + 1
     end
-    let const.pass = 2
+    let const.busy = 0
 
-    * the inner window's edge that no decision bounds
-    if seen_high eq 0
-      if high lt 1.3*rtap
-        alter rf0 = $&high
-        tran 100p $&t_stop 0 1n
-        meas tran qread find v(q) at=$&t_capture
-        if qread lt rail/2
-          let const.low = high
-          let const.high = 1.4*rtap
-          let const.steps = 4
-          let const.pass = 1
-        end
+    * the window's edge that no decision bounds, inside 0.6 to 1.4
+    * Beyond it, the band out to the window twice as wide takes
+    * log2(half/1.25 %) steps.
+    if half lt 0.39
+      let const.edge = 0
+      if high_known eq 0
+        let const.edge = high
       end
-    end
-    if seen_low eq 0
-      if low gt 0.7*rtap
-        alter rf0 = $&low
+      if low_known eq 0
+        let const.edge = low
+      end
+      if edge gt 0
+        alter rf0 = $&edge
         tran 100p $&t_stop 0 1n
         meas tran qread find v(q) at=$&t_capture
-        if qread gt rail/2
-          let const.high = low
-          let const.low = 0.6*rtap
-          let const.steps = 4
-          let const.pass = 1
+        let const.steps = 0
+        let const.cell = half
+        while cell gt 0.0126
+          let const.cell = cell/2
+          let const.steps = steps + 1
+        end
+        if high_known eq 0
+          let const.high_known = 1
+          if qread lt rail/2
+            let const.low = high
+            let const.half = 2*half
+            let const.high = (1 + half)*rtap
+            let const.high_known = 0
+            let const.busy = 1
+          end
+        else
+          let const.low_known = 1
+          if qread gt rail/2
+            let const.high = low
+            let const.half = 2*half
+            let const.low = (1 - half)*rtap
+            let const.low_known = 0
+            let const.busy = 1
+          end
         end
       end
     end

@@ -29,10 +29,14 @@ let mid = 0
 let step = 0
 let rail = 0
 let steps = 0
-let pass = 0
 let failed = 0
-let seen_low = 0
-let seen_high = 0
+let half = 0
+let cell = 0
+let busy = 0
+let edge = 0
+let edge_side = 0
+let low_known = 0
+let high_known = 0
 let vos_mv = 0
 save v(q) v(vdd) v(xdut.blsc) v(xdut.xcore.sense)
 alter rf0 = 2k
@@ -46,22 +50,24 @@ meas tran vsense find v(xdut.xcore.sense) at=$&t_latch
 let centre = vsense - vbls
 let const.centre = centre
 
-* window of +-5 mV about the centre, searched from its middle half
-* Bisection over +-2.5 mV, 5 steps: 156 uV, a quarter of the sigma judged.
-* A search that decided one way only reads that edge, and where the flip
-* lies beyond it bisects on over the outer 2.5 mV in 4 steps, whose far end
-* is read in turn if the decisions still go one way. A latch that never
-* fires, or an offset outside the window, so prints +-1000 mV, never an edge
-* of the window. The steps fall on the grid of one bisection over +-5 mV in
-* 6 steps, so every offset inside the window is that bisection's.
-let const.low = centre - 2.5m
-let const.high = centre + 2.5m
-let const.steps = 5
-let const.pass = 0
+* window of +-5 mV about the centre, searched from its middle
+* Bisection over +-1.25 mV, 4 steps: 156 uV, a quarter of the sigma judged;
+* the window holds some 2.5 sigma. Where every decision went one way, the
+* search reads the window's edge on that side, and where the flip lies
+* beyond it bisects the band out to a window twice as wide, up to +-5 mV,
+* whose edge is read in turn. A latch that never fires, or an offset
+* outside +-5 mV, so prints +-1000 mV, never an edge of the window. The
+* steps fall on the grid of one bisection over +-5 mV in 6 steps, so every
+* offset inside the window is that bisection's.
+let const.half = 1.25m
+let const.low = centre - half
+let const.high = centre + half
+let const.low_known = 0
+let const.high_known = 0
+let const.steps = 4
 let const.failed = 0
-while pass lt 2
-  let const.seen_low = 0
-  let const.seen_high = 0
+let const.busy = 1
+while busy gt 0
   let const.step = 0
   while step lt steps
     let const.mid = (low+high)/2
@@ -70,45 +76,64 @@ while pass lt 2
     meas tran qread find v(q) at=$&t_capture
     if qread gt rail/2
       let const.high = mid
-      let const.seen_high = 1
+      let const.high_known = 1
     else
       let const.low = mid
-      let const.seen_low = 1
+      let const.low_known = 1
     end
     let const.step = step + 1
   end
-  let const.pass = 2
+  let const.busy = 0
 
   * the edge that no decision bounds
-  if seen_high eq 0
-    alter vf0 dc = $&high
-    tran 50p $&t_stop 0 1n
-    meas tran qread find v(q) at=$&t_capture
-    if qread lt rail/2
-      if high lt centre + 4m
-        let const.low = high
-        let const.high = centre + 5m
-        let const.steps = 4
-        let const.pass = 1
-      else
-        echo "offset: no decision of 1 at the window's high end"
-        let const.failed = 1000
-      end
-    end
+  * Beyond it, the band out to the window twice as wide takes
+  * log2(half/156 uV) steps; beyond +-5 mV the search fails.
+  let const.edge_side = 0
+  if high_known eq 0
+    let const.edge = high
+    let const.edge_side = 1
   end
-  if seen_low eq 0
-    alter vf0 dc = $&low
+  if low_known eq 0
+    let const.edge = low
+    let const.edge_side = -1
+  end
+  if edge_side ne 0
+    alter vf0 dc = $&edge
     tran 50p $&t_stop 0 1n
     meas tran qread find v(q) at=$&t_capture
-    if qread gt rail/2
-      if low gt centre - 4m
-        let const.high = low
-        let const.low = centre - 5m
-        let const.steps = 4
-        let const.pass = 1
-      else
-        echo "offset: no decision of 0 at the window's low end"
-        let const.failed = -1000
+    let const.steps = 0
+    let const.cell = half
+    while cell gt 157u
+      let const.cell = cell/2
+      let const.steps = steps + 1
+    end
+    if edge_side gt 0
+      let const.high_known = 1
+      if qread lt rail/2
+        if half lt 4m
+          let const.low = high
+          let const.half = 2*half
+          let const.high = centre + half
+          let const.high_known = 0
+          let const.busy = 1
+        else
+          echo "offset: no decision of 1 at the window's high end"
+          let const.failed = 1000
+        end
+      end
+    else
+      let const.low_known = 1
+      if qread gt rail/2
+        if half lt 4m
+          let const.high = low
+          let const.half = 2*half
+          let const.low = centre - half
+          let const.low_known = 0
+          let const.busy = 1
+        else
+          echo "offset: no decision of 0 at the window's low end"
+          let const.failed = -1000
+        end
       end
     end
   end

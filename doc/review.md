@@ -57,9 +57,9 @@ that run; the others say where theirs come from.
 
 | id | finding, in short | shown by | state |
 |----|-------------------|----------|-------|
-| R22 | the disturbance row's figure was the burst's modulation of a fixed fuse's signal at the latch clock's rise (2 % of 57 mV on the 5k tap with a 500 ohm fuse), which vanishes at the flip point, not a shift of the threshold that decides the bit | disturbance at every corner, now the shift of the decision threshold under the burst; disturb_bits; rbb on the same method (notes/disturbance-threshold.md) | fixed in the bench, the limit unchanged: the flip point bisected on F0's meter source at each tap, quiet and under sine and cosine bursts at two starts, Q read at the capture instant; 500 ohm and 10 kohm fuses read under each tap's worst burst as their own row. In the README's run the threshold shift is 0.177, 0.215 and 0.237 mV at tt, ss_cold and ff_hot, no bit changed, and the same bench prints the earlier figure, the modulation of fixed fuses at the clock's rise, as DISTURB_OLD |
+| R22 | the disturbance row's figure was the burst's modulation of a fixed fuse's signal at the latch clock's rise (2 % of 57 mV on the 5k tap with a 500 ohm fuse), which vanishes at the flip point, not a shift of the threshold that decides the bit | disturbance at every corner, now the shift of the decision threshold under the burst; disturb_bits; rbb on the same method (notes/disturbance-threshold.md) | fixed in the bench, the limit unchanged: the flip point bisected on F0's meter source at each tap, quiet and under sine and cosine bursts at two starts, Q read at the capture instant; 500 ohm and 10 kohm fuses read under each tap's worst burst as their own row. In the README's run the threshold shift is 0.177, 0.215 and 0.257 mV at tt, ss_cold and ff_hot, no bit changed, and the same bench in the same run prints the earlier figure, the modulation of fixed fuses' signals at the clock's rise, as 1.52, 1.38 and 1.59 mV |
 | R23 | the latch's clock kicks the preamplifier's outputs: their difference halved before the decision, the latch's offset referred through half the gain, the kick reached the fuse, and the 10 kohm input resistors that held it cost up to 5.6 % of nominal flip at ss_cold | the preamp's difference at the latch clock's edge and at the decision (offset bench's rig at 2 mV either side of the flip point, nominal sample, scratch deck; notes/latch-kick-second-stage.md); read.ifuse_pk_ua; nominal flip per tap and corner; offset_sigma | fixed: amp2, a second PMOS pair with rppd loads, sits between preamplifier and latch and takes the kick, and the input resistors are dropped; from the clock's edge to the decision the difference moved by -3.9 to +9.9 % (worst ss_cold), of which the kick 2.6 % at most, the rest settling that a run with the latch clock held low shows too; on the core as merged (cascoded mirror, SENSE and BLS as a pair) the committed deck benches/kick.sp gave +10.1 % at ss_cold with FORCE's MIM at 6 x 6 um and +9.5 % at 5 x 5 um, which is drawn (+8.7 % with the clock held low; -1.6 to +3.0 % at tt and ff_hot; notes/latch-kick-second-stage.md with its plot); read.ifuse_pk_ua 17.85 uA at ff_hot and 17.74 uA at tt (read bench), now at the discharge's release in mode 10 rather than at the latch clock; nominal flip -1.9 to +0.6 % at every tap and corner (notes/flip-reference-mim.md); flip 3 sigma -11.3/-6.3/-3.1 % at ff_hot and -8.2/-5.2/-3.5 % at ss_cold (40 samples); latch_time 34.50 ns at ss_cold; supply_current 228.3 uA at tt |
-| R24 | the offset row's margin lies inside its own estimate's scatter | offset_sigma at every corner (40 samples); one run of 200 samples at the worst corner (notes/offset-sigma-200.md) | fixed: 0.337, 0.342 and 0.414 mV at tt, ss_cold and ff_hot (40 samples); 200 samples at ff_hot gave 0.454 mV (95 % interval 0.41 to 0.50 mV) with a mean of -0.168 mV; on the design as merged (amp2, the cascoded mirror, SENSE and BLS as a pair) 0.435, 0.431 and 0.502 mV over 40 samples at tt, ss_cold and ff_hot (the README's run), and 0.491 mV over 200 samples at ff_hot with a mean of -0.120 mV (95 % interval 0.45 to 0.55 mV; design-time run of 2026-12-25); with FORCE's MIM at 5 x 5 um 0.486 mV over 200 samples at ff_hot, mean -0.113 mV (95 % interval 0.44 to 0.54 mV; design-time run of 2026-12-26) |
+| R24 | the offset row's margin lies inside its own estimate's scatter | offset_sigma at every corner (40 samples); one run of 200 samples at the worst corner (notes/offset-sigma-200.md) | fixed: 0.337, 0.342 and 0.414 mV at tt, ss_cold and ff_hot (40 samples); 200 samples at ff_hot gave 0.454 mV (95 % interval 0.41 to 0.50 mV) with a mean of -0.168 mV; on the design as merged (amp2, the cascoded mirror, SENSE and BLS as a pair, FORCE's MIM at 5 x 5 um) 0.410, 0.407 and 0.500 mV over 40 samples at tt, ss_cold and ff_hot (the README's run), and 0.491 mV over 200 samples at ff_hot with a mean of -0.120 mV (95 % interval 0.45 to 0.55 mV; design-time run of 2026-12-25); with FORCE's MIM at 5 x 5 um 0.486 mV over 200 samples at ff_hot, mean -0.113 mV (95 % interval 0.44 to 0.54 mV; design-time run of 2026-12-26) |
 | R26 | SENSE ran beside VNW for 52 um and BLS did not, so the n-well burst reached the reference input alone | extraction of the core (`signoff extract`, capacitance only); disturbance (notes/sense-bls-routing.md) | fixed: SENSE and BLS run as a pair of equal length between VSS shields (VSS and VSSH in channel H, the VSS and a VSS shield column up the gap); to VNW 17.6 and 17.2 fF against 27.5 and 19.3 fF before; to SUB 7.2 and 1.5 fF and in all 127.4 and 72.2 fF, not within 10 %: SENSE's extra is its wiring inside the ladder to the replica drains and sense gates, the counterpart of BL's load in the column select; DRC zero, LVS match, core_read met (core.toml in the README's run) |
 | R27 | make read built no layout on a fresh clone, so every read row was not measured, and it ran the routed sequencer for 20 minutes | `make read` in a fresh clone (README, section 4) | fixed: make read builds the sequencer and the core's layout and runs the read bench's RTL run alone (signoff's bench row, used by no row), some 6 minutes of one core, printing the bits of the three modes and failing on a wrong bit or a missing DONE; the whole IP's supply run is `make supply` |
 | R28 | CI took 198 CPU-minutes, over the 180 that a 2-core machine gives it | CI time in the README; per-sample figures of the flip, offset and model benches against the run before (notes/ci-time.md) | fixed: the searches skip gmin stepping, bisect the middle half of their window first on the same grid, and the offset deck checks its window's ends only where the bisection leaves them open; every flip point, offset and model figure at three corners the same as before (0 of 40 samples differ); CI time in the README |

@@ -22,6 +22,7 @@ stepping then spent some 230 of them.
 | gmin stepping skipped as well (`.option noopiter gminsteps=0`): source stepping finds the point in about 120 iterations | flip, offset and model path decks | about 14 % of a flip sample, 7 % of an offset sample (CPU time of the 9 flip and 12 offset scratch decks below, on a machine shared with other runs) |
 | the offset window's ends checked only where no decision of the bisection bounds them | offset deck | 2 of 9 transients a sample |
 | the search bisects the middle half of its window first (flip 0.8 to 1.2 of the tap in 5 steps, offset +-2.5 mV in 5), reads the one edge that the flip lies beyond, and bisects that outer part (4 steps); the grid is the old one (0.6 to 1.4 in 6 steps, +-5 mV in 6) | flip, offset and model path decks | flip 4167 against 5636 CPU-seconds over three corners, offset 1420 against 2171, model 241 against 385 |
+| then, in place of the middle half: each search bisects a window about the expected flip as wide as the spread needs (flip 0.8 to 1.2 of the tap at 1k, 0.9 to 1.1 at 2k, 0.95 to 1.05 at 5k; offset +-1.25 mV, about 2.5 sigma), reads the edge beyond which its decisions all went, and bisects the band out to a window twice as wide, up to the old window's edge; the grid is the old one | flip and offset decks | 520 against 640 analyses a corner in the flip bench (40 samples), 205 against 246 in the offset bench; about a fifth of each |
 
 The same 21 scratch decks (flip samples 2 to 4 and offset samples 0 and 2
 to 4 at every corner, from the sign-off run of 103dc4c) gave the same figures with source
@@ -33,6 +34,17 @@ printed. Checking the window's ends after the bisection gives the same
 figure for every sample whose flip lies inside the window, since the
 bisection's steps are the same; a latch that never decides still prints
 +-1000 mV (the planted fault discharge_inverted).
+
+The windows about the expected flip were run the same way on 2026-12-26
+(flip and offset at the three corners, 40 samples) and compared with the
+clean-clone CI run of aa0efe2, which had the middle-half search: every flip
+point and every offset is the same (0 of 40 samples differ at each
+corner), and the planted fault discharge_inverted still prints 1000 mV
+(offset bench at tt, nominal sample). Those runs shared the machine with
+two others, so their CPU seconds (flip 1337, 1406 and 1277 at tt, ss_cold
+and ff_hot) are not comparable with the runs below; the count of analyses
+is. The CI run of aa0efe2 took 188.6 CPU-minutes, with the disturbance
+bench's earlier figure added (notes/disturbance-threshold.md).
 
 The middle-half search was run as `signoff sim` of the flip and offset
 benches at tt, ss_cold and ff_hot (40 samples each) and of the model bench

@@ -73,3 +73,8 @@ body effect alone, even before the capacitive paths that the reverse bias
 does not touch (which the measured -0.61 dB shows to dominate). No further
 try at the row was made on that account. At ff_hot the bound is 3.6 dB and
 the bench gave +0.33 dB.
+
+**With FORCE's MIM at 5 x 5 um.** The clean-clone CI run of aa0efe2
+(2026-12-26) gave +0.14 dB at tt on the same bench; the MIM is in the
+ladder's schematic, which the rbb bench uses. The bound from the body
+effect alone is unchanged (2.53 dB in that run's rbb log).
