@@ -635,8 +635,18 @@ def draw_ladder():
 # ------------------------------------------------------------
 # enable and tail of a PMOS-pair stage (preamp, amp2): xmbenn and xmcsoff on
 # the NMOS row at y_nb, xmbenp and the tail units (8u/4u) on the PMOS row at
-# y_tb, the BENB riser at x_bb; returns the tail row's right end.
-def enable_and_tail(top, x_bp, x_t0, x_bb, y_nb, y_tb, yA, yB, yT, tails):
+# y_tb, the BENB riser at x_bb; returns the tail row's right end. Both
+# stages share the rows' y plan: tracks under the NMOS (yA), between the
+# rows (yB) and over the tail (yT).
+BIAS_YA = {"VSS": 1.6, "BENB": 2.1, "CS": 2.6}
+BIAS_Y_NB = 3.1                                  # NMOS bottoms
+BIAS_YB = {"BEN": 4.6, "BENB": 5.1, "PBIAS": 5.6}
+BIAS_Y_TB = 6.6                                  # tail bottoms
+BIAS_YT = {"VDD": BIAS_Y_TB + 2.0, "BENB": BIAS_Y_TB + 3.0, "CS": BIAS_Y_TB + 4.0}
+
+
+def enable_and_tail(top, x_bp, x_t0, x_bb, tails):
+    yA, y_nb, yB, y_tb, yT = BIAS_YA, BIAS_Y_NB, BIAS_YB, BIAS_Y_TB, BIAS_YT
     nmos_ = mos("nmos", 0.5, 0.13)
     for xd, s0, s1 in ((x_bp, "VSS", "BENB"), (x_t0, "VSS", "CS")):
         place(top, nmos_, xd, y_nb)
@@ -702,11 +712,7 @@ def draw_preamp():
     top = layout.create_cell("preamp")
 
     # ---- y plan
-    yA = {"VSS": 1.6, "BENB": 2.1, "CS": 2.6}
-    y_nb = 3.1                                   # NMOS bottoms
-    yB = {"BEN": 4.6, "BENB": 5.1, "PBIAS": 5.6}
-    y_tb = 6.6                                   # tail bottoms
-    yT = {"VDD": y_tb + 2.0, "BENB": y_tb + 3.0, "CS": y_tb + 4.0}
+    yA, y_nb, yB, y_tb, yT = BIAS_YA, BIAS_Y_NB, BIAS_YB, BIAS_Y_TB, BIAS_YT
     y_vt = y_tb + 8.6                            # VNW ntap row
     y_nw1 = y_vt + 1.3                           # top of VNW well
     y_ring = y_vt + 4.7                          # NWIN ring: nBuLay 3.2 apart (NBL.c)
@@ -747,7 +753,7 @@ def draw_preamp():
     x_bp = row_x0
     x_t0 = g5(x_bp + act_w(0.13) + 0.9)
     x_bb = g5(x_bp + act_w(0.13) + 0.45)         # BENB riser
-    x_t1 = enable_and_tail(top, x_bp, x_t0, x_bb, y_nb, y_tb, yA, yB, yT, 5)   # tail xmt1..5
+    x_t1 = enable_and_tail(top, x_bp, x_t0, x_bb, 5)   # tail xmt1..5
     tw = g5(x_t1 - x_bp)
     place(top, pcell("ntap1", w=f"{tw:g}u", l="1u"), x_bp, y_vt)
     box(top, "NWell", x_bp - 0.6, y_tb - 0.4, x_bp + tw + 0.6, y_nw1)
@@ -879,11 +885,7 @@ def draw_amp2():
     top = layout.create_cell("amp2")
 
     # ---- y plan
-    yA = {"VSS": 1.6, "BENB": 2.1, "CS": 2.6}
-    y_nb = 3.1                                   # NMOS bottoms
-    yB = {"BEN": 4.6, "BENB": 5.1, "PBIAS": 5.6}
-    y_tb = 6.6                                   # tail bottoms
-    yT = {"VDD": y_tb + 2.0, "BENB": y_tb + 3.0, "CS": y_tb + 4.0}
+    yA, y_nb, yB, y_tb, yT = BIAS_YA, BIAS_Y_NB, BIAS_YB, BIAS_Y_TB, BIAS_YT
     y_vt = y_tb + 8.6                            # lower ntap row
     y_p1 = y_vt + 2.0                            # R1, gates up
     y_r1t = y_p1 + F2
@@ -909,7 +911,7 @@ def draw_amp2():
     x_right = g5(xs_ld[5] + 1.0 + 0.8)
 
     # ---- enable and tail: xmbenn under xmbenp, xmcsoff beside
-    enable_and_tail(top, x_bp, x_t0, x_bb, y_nb, y_tb, yA, yB, yT, 2)          # tail xmt1, xmt2
+    enable_and_tail(top, x_bp, x_t0, x_bb, 2)          # tail xmt1, xmt2
 
     # ---- pair: DABBAD over DBAABD, dummies on CS
     # Each side is four devices on one centroid; the gate stubs of the two
