@@ -43,7 +43,8 @@ read: rtl layout
 	exit $$status
 
 # the whole IP's supply at typical: the same read, then the routed sequencer
-# on the kit's transistors through its first read (some 30 CPU-minutes)
+# on the kit's transistors through its first read (25 CPU-minutes with the
+# flow's build in a fresh clone)
 supply: rtl layout gates
 	@status=0; signoff sim signoff/efuse.toml read --corner tt || status=$$?; \
 	grep -h '^mode\|^gates\|^idd\|^gate_errors' $(SUPPLY_LOGS) || status=1; \

@@ -56,9 +56,9 @@ not run the sequencer itself takes its edges from it.
 ## 2. Results
 
 Every figure below was made by the clean-clone run of `.ci/run` on
-2026-12-26 (commit RUNCOMMIT, `signoff run` on signoff/core.toml and
+2026-12-26 (commit 69a42c0, `signoff run` on signoff/core.toml and
 signoff/efuse.toml, empty HOME), unless the row says otherwise. The whole
-run took RUNWALL minutes of wall time on 8 cores and RUNCPU CPU-minutes
+run took 30 minutes of wall time on 8 cores and 159 CPU-minutes
 (user and system time of `/usr/bin/time`), under the 180 CPU-minutes that
 the project keeps for a 2-core machine. The review of the drawn core
 measured 198 CPU-minutes, and the clean-clone run of bb02b85 206, with amp2,
@@ -205,15 +205,23 @@ of each mode:
 
 It builds the sequencer and the core's layout, then runs the read path with
 the RTL sequencer through signoff's bench row (the read bench's first run, on
-the extracted core), about 6 minutes of one core. It exits non-zero when a
-bit, or DONE, is wrong, after printing the bits. `make layout` writes the
-core's GDS to build/gds/efuse_core.gds.
+the extracted core). It exits non-zero when a bit, or DONE, is wrong, after
+printing the bits. In a fresh clone of 7e325b5 with an empty HOME
+(2026-12-26) it took 8.7 CPU-minutes of one core (user and system time of
+`/usr/bin/time`), 17 minutes of wall time on a machine busy with other runs,
+and printed 1001110100101011 in each mode. `make layout` writes the core's
+GDS to build/gds/efuse_core.gds.
 
 The whole IP's supply at tt adds the flow's routed sequencer on the kit's
-transistors through the first read, some 20 more minutes of one core, and
-prints that run's row as read out of DOUT:
+transistors through the first read, and prints that run's row as read out
+of DOUT and the three supply currents:
 
     make supply
+
+In another fresh clone of 7e325b5, run beside the first, it took 25
+CPU-minutes with the flow's build (34 minutes of wall time) and printed the
+same row from DOUT, no gate error, and 119.5, 0.6 and 120.3 uA in the analog
+blocks, pin drivers and sequencer.
 
 The tests run with:
 

@@ -44,7 +44,10 @@ corner), and the planted fault discharge_inverted still prints 1000 mV
 two others, so their CPU seconds (flip 1337, 1406 and 1277 at tt, ss_cold
 and ff_hot) are not comparable with the runs below; the count of analyses
 is. The CI run of aa0efe2 took 188.6 CPU-minutes, with the disturbance
-bench's earlier figure added (notes/disturbance-threshold.md).
+bench's earlier figure added (notes/disturbance-threshold.md); the
+clean-clone CI run of 69a42c0, with these windows, took 159.3 (9494 s user
+and 64 s system time, 30 minutes of wall time on 8 cores, 2026-12-26), and
+every figure of its efuse sign-off equals that of aa0efe2.
 
 The middle-half search was run as `signoff sim` of the flip and offset
 benches at tt, ss_cold and ff_hot (40 samples each) and of the model bench

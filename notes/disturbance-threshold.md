@@ -90,8 +90,11 @@ point on the 5k tap at tt was the same and the shifts moved by at most 12 uV.
 ## Figures
 
 Runs of the bench as committed, `signoff sim signoff/efuse.toml disturb
---corner C` on 2026-12-26 (extracted core with amp2, the cascoded mirror and
-SENSE and BLS routed as a pair; nominal, one run a corner). Shifts are in uV
+--corner C` on 2026-12-26 (extracted core with amp2, the cascoded mirror,
+SENSE and BLS routed as a pair and FORCE's MIM at 6 x 6 um; nominal, one run
+a corner). With the MIM at 5 x 5 um the clean-clone CI run of aa0efe2 gave
+0.177, 0.215 and 0.257 mV at tt, ss_cold and ff_hot, no bit changed, and
+1.52, 1.38 and 1.59 mV as the earlier figure. Shifts are in uV
 for the sine and the cosine burst, then the peak over phase. The quiet flip
 point is given on the meter source with F0 at the tap's resistance, and as a
 share of the tap's voltage.
