@@ -31,13 +31,12 @@ let input = 0
 let side = 0
 let held = 0
 let tclk = 0
-let tdec_plus = 0
-let tdec_minus = 0
+compose tdecs values 0 0
 let sign = 0
 let worst_pct = 0
 let worst_held_pct = 0
 save v(q) v(vdd) v(lclk) v(xdut.blsc) v(xdut.xcore.sense) v(xdut.xcore.outp) v(xdut.xcore.outn)
-+ v(xdut.xcore.xlatch_op) v(xdut.xcore.xlatch_on) i(vf0)
++ v(xdut.xcore.xlatch_op) v(xdut.xcore.xlatch_on)
 alter rf0 = 2k
 
 * flip point from the inputs at the clock's rise with the source at 0, as
@@ -67,24 +66,15 @@ while held lt 2
     let vcm = (v(xdut.xcore.outp) + v(xdut.xcore.outn))/2
     let vlat = v(xdut.xcore.xlatch_op) - v(xdut.xcore.xlatch_on)
     let vin = v(xdut.blsc) - v(xdut.xcore.sense)
+    * the clocked run's clock edge and decision serve the held run too
     if held eq 0
       meas tran tclk_run when v(lclk)=$&half rise=1
       let const.tclk = tclk_run
-    end
-    * the decision instant of the clocked run serves the held run too
-    if held eq 0
       let svlat = sign*vlat
       meas tran tdec_run when svlat=0.1 rise=1 td=$&tclk
-      if side eq 0
-        let const.tdec_plus = tdec_run
-      else
-        let const.tdec_minus = tdec_run
-      end
+      let const.tdecs[side] = tdec_run
     end
-    let tdec = tdec_plus
-    if side eq 1
-      let tdec = tdec_minus
-    end
+    let tdec = tdecs[side]
     meas tran vod_clk find vod at=$&tclk
     meas tran vod_dec find vod at=$&tdec
     let change_pct = 100*(vod_dec - vod_clk)/vod_clk

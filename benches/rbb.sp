@@ -98,7 +98,7 @@ let failed = 0
 let vin_rbb_uv = 0
 let vin_tied_uv = 0
 let gain_db = 0
-save v(q_a) v(q_b) v(vdd) v(vnw) v(cs_a) v(cs_b)
+save v(q_a) v(q_b) v(vdd) v(vnw) v(cs_a)
 
 * burst starts, 5 and 1 ns before the decision, as in the disturbance bench
 let starts = 0*vector(2)
@@ -128,11 +128,10 @@ let gmb_a = @n.xpreamp_a.xmia1.nsg13_lv_pmos[gmb]
 let gm_b = @n.xpreamp_b.xmia1.nsg13_lv_pmos[gm]
 let gmb_b = @n.xpreamp_b.xmia1.nsg13_lv_pmos[gmb]
 let vsb_a = v(vnw) - v(cs_a)
-let vsb_b = v(cs_b) - v(cs_b)
 let gmb_gm_a = gmb_a/gm_a
 let gmb_gm_b = gmb_b/gm_b
 let body_db = 20*log10(gmb_gm_b/gmb_gm_a)
-print vsb_a vsb_b gm_a gm_b gmb_gm_a gmb_gm_b body_db
+print vsb_a gm_a gm_b gmb_gm_a gmb_gm_b body_db
 
 let const.item = 0
 while item lt nitem

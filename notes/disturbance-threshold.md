@@ -170,6 +170,15 @@ quiet flip point lay between -2.16 and -2.12 mV, the held pair's between
 -2.12 and -2.11 mV, held at 0 or at 1 alike, and inputs within 20 uV of it
 decided by 27 ns, well before the capture instant (scratch runs).
 
+A scratch copy of the bench at tt (commit 69a42c0's circuit) ran one of
+the earlier figure's runs, the 5k tap with a 500 ohm fuse and a sine burst
+from 15 ns, and printed it at the discharge's release, through the burst and
+at the latch clock's rise: DIS is down by 0.5 ns, SUB starts at 15 ns and
+peaks near 8.6 mV at 17 ns, LCLK rises from 20.0 ns (1.2 V by 20.2 ns), and
+OUTP - OUTN is -0.278 V at the rise with BLS at 6.4 mV and SENSE at 71 mV:
+the preamplifier is far out of its linear range on such a fuse, which the
+earlier figure still divided by the small-signal gain at the tap.
+
 ## CPU time
 
 `/usr/bin/time` around `signoff sim signoff/efuse.toml disturb --corner C`,
