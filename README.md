@@ -56,9 +56,9 @@ not run the sequencer itself takes its edges from it.
 ## 2. Results
 
 Every figure below was made by the clean-clone run of `.ci/run` on
-2026-12-26 (commit 69a42c0, `signoff run` on signoff/core.toml and
+2026-12-26 (commit cd297dc, `signoff run` on signoff/core.toml and
 signoff/efuse.toml, empty HOME), unless the row says otherwise. The whole
-run took 30 minutes of wall time on 8 cores and 159 CPU-minutes
+run took 29 minutes of wall time on 8 cores and 156 CPU-minutes
 (user and system time of `/usr/bin/time`), under the 180 CPU-minutes that
 the project keeps for a 2-core machine. The review of the drawn core
 measured 198 CPU-minutes, and the clean-clone run of bb02b85 206, with amp2,
@@ -206,10 +206,11 @@ of each mode:
 It builds the sequencer and the core's layout, then runs the read path with
 the RTL sequencer through signoff's bench row (the read bench's first run, on
 the extracted core). It exits non-zero when a bit, or DONE, is wrong, after
-printing the bits. In a fresh clone of 7e325b5 with an empty HOME
-(2026-12-26) it took 8.7 CPU-minutes of one core (user and system time of
-`/usr/bin/time`), 17 minutes of wall time on a machine busy with other runs,
-and printed 1001110100101011 in each mode. `make layout` writes the core's
+printing the bits. In the fresh clone of the run of section 2, after that
+run, with an empty HOME (2026-12-26), it took 6.6 CPU-minutes of one core
+(user and system time of `/usr/bin/time`) and 6.6 minutes of wall time, and
+printed 1001110100101011 in each mode; in a fresh clone of 7e325b5, beside
+two other runs, 8.7 CPU-minutes and 17 minutes of wall time. `make layout` writes the core's
 GDS to build/gds/efuse_core.gds.
 
 The whole IP's supply at tt adds the flow's routed sequencer on the kit's

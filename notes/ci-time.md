@@ -47,7 +47,9 @@ is. The CI run of aa0efe2 took 188.6 CPU-minutes, with the disturbance
 bench's earlier figure added (notes/disturbance-threshold.md); the
 clean-clone CI run of 69a42c0, with these windows, took 159.3 (9494 s user
 and 64 s system time, 30 minutes of wall time on 8 cores, 2026-12-26), and
-every figure of its efuse sign-off equals that of aa0efe2.
+every figure of its efuse sign-off equals that of aa0efe2. The run of
+cd297dc (the kick and rbb decks tidied) took 156.0 CPU-minutes (9297 s
+user, 62 s system, 29 minutes of wall time) with the same figures.
 
 The middle-half search was run as `signoff sim` of the flip and offset
 benches at tt, ss_cold and ff_hot (40 samples each) and of the model bench
