@@ -109,7 +109,7 @@ xmns  PG   X   VSS  SUB sg13_lv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd
 xmnr  N    X   VSS  SUB sg13_lv_nmos w=0.5u l=2u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- hold after a fast VDD edge
-xch   VDD  H   cap_cmim w=8u l=8u                                                            ; 0.1 pF
+xch   VDD  H   cap_cmim w=7u l=7u                                                            ; 75 fF
 xmnh1 H    NB3 VSS  SUB sg13_lv_nmos w=2u l=4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 2 I/8 discharge
 xmnh2 H    NB3 VSS  SUB sg13_lv_nmos w=2u l=4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -120,8 +120,10 @@ xi1p  NB   N   VDD  VNW sg13_lv_pmos w=0.5u l=1u  as=0.17p ad=0.17p ps=1.68u pd=
 xi1n  NB   N   VSS  SUB sg13_lv_nmos w=0.5u l=1u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi2p  XB   X   VDD  VNW sg13_lv_pmos w=0.5u l=1u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi2n  XB   X   VSS  SUB sg13_lv_nmos w=0.5u l=1u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xi3p  HB   H   VDD  VNW sg13_lv_pmos w=0.5u l=1u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xi3n  HB   H   VSS  SUB sg13_lv_nmos w=0.5u l=1u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* HB's threshold near the NMOS threshold (strong NMOS, weak PMOS): at
+* ff_hot the discharge is fastest and H reaches only half of VDD
+xi3p  HB   H   VDD  VNW sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xi3n  HB   H   VSS  SUB sg13_lv_nmos w=1u l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * RST = not (N and XB and HB)
 xg1p  RST  N   VDD  VNW sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xg2p  RST  XB  VDD  VNW sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
