@@ -55,8 +55,11 @@ xmn2h PG   NG  NS   SUB sg13_lv_nmos w=2u l=4u  as=0.68p ad=0.68p ps=4.68u pd=4.
 * PMOS mirror: W/L 20 (5u fingers: single fingers over 10u lose current in
 * this kit's model), 4 nA/sq; L=1u keeps PG's capacitance small enough
 * for the loop to settle within the hold after a 1 us ramp
-xmp1  NG   PG  VDD  VNW sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmp2  PG   PG  VDD  VNW sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* each in two halves, drawn A B B A
+xmp1a NG   PG  VDD  VNW sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmp2a PG   PG  VDD  VNW sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmp2b PG   PG  VDD  VNW sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmp1b NG   PG  VDD  VNW sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * R1: n Ut ln 8 / I, six units (0.78 Mohm); R2: fifteen units (1.95 Mohm)
 * under both branches, VX = 2 I R2, about 0.3 V at tt
@@ -83,7 +86,7 @@ xr2n  R2M  R2N SUB rhigh w=0.5u l=40u
 xr2o  R2N  VSS SUB rhigh w=0.5u l=40u
 
 * ---- I/8 to ground, for the comparator's sink and the hold
-xmp3  NB3  PG  VDD  VNW sg13_lv_pmos w=2.5u l=1u  as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; one finger of MP1's four, halved
+xmp3  NB3  PG  VDD  VNW sg13_lv_pmos w=2.5u l=1u  as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; half a finger of MP1's four
 xmn3  NB3  NB3 VSS  SUB sg13_lv_nmos w=2u l=4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- comparator
@@ -97,8 +100,8 @@ xmph  NH   NG  VDD  VNW sg13_lv_pmos w=0.8u l=4u  as=0.27p ad=0.27p ps=2.28u pd=
 xmps  N    NB  NH   VNW sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- dead reference: X = not NG, and the start-up
-* MPX 0.15u/40u sources a few nA; MNX takes it over once NG is up
-xmpx  X    NG  VDD  VNW sg13_lv_pmos w=0.15u l=40u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* MPX 0.15u/32u sources a few nA; MNX takes it over once NG is up
+xmpx  X    NG  VDD  VNW sg13_lv_pmos w=0.15u l=32u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmnx  X    NG  VSS  SUB sg13_lv_nmos w=0.15u l=8u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
 * 0.15u/20u: 0.3 uA of start current, and off leakage at ff_hot (Vgs 0)
 * of some 0.1 nA; at 0.3u/4u it leaked 4 nA into PG, 5 % of the loop
