@@ -23,12 +23,16 @@ rtl: $(BUILD)/efuse_seq.vvp
 $(BUILD)/efuse_seq.vvp: rtl/efuse_seq.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/efuse_seq.sv
 
-# drawn core, written by its KLayout script
-layout: $(BUILD)/gds/efuse_core.gds
+# drawn core and power-on reset, each written by its KLayout script
+layout: $(BUILD)/gds/efuse_core.gds $(BUILD)/gds/por.gds
 
 $(BUILD)/gds/efuse_core.gds: layout/efuse_core.py | $(BUILD)
 	mkdir -p $(BUILD)/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/efuse_core.py -rd out=$@
+
+$(BUILD)/gds/por.gds: layout/por.py | $(BUILD)
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/por.py -rd out=$@
 
 # fuse row read at typical, every mode, with the RTL sequencer
 # The bits are printed even when the read goes wrong; the exit status
@@ -99,6 +103,10 @@ rules: test-rules layout
 	cat $(BUILD)/rules.log
 	grep -qx 'lu_b_violations = 0' $(BUILD)/rules.log
 	grep -qx 'wide_space_violations = 0' $(BUILD)/rules.log
+	$(PYTHON) layout/rules.py $(BUILD)/gds/por.gds > $(BUILD)/rules_por.log
+	cat $(BUILD)/rules_por.log
+	grep -qx 'lu_b_violations = 0' $(BUILD)/rules_por.log
+	grep -qx 'wide_space_violations = 0' $(BUILD)/rules_por.log
 
 # the sequencer through the stock flow, outside signoff; its readers' tests
 flow:
