@@ -80,6 +80,8 @@ set fails_fast = "$&fails"
 set rfv = "$&release_fast_v"
 set fdu = "$&fast_delay_us"
 print nrb nrc
+* waveforms for the datasheet's plots (benches/por_plot.py), in the run folder
+wrdata por_fast.txt v(vddb) v(pb) v(vddc) v(pc)
 
 * ---- slow ramp, dip and return: 4 ms, 0.5 us steps at most
 save v(vdda) v(pa) i(va)
@@ -120,6 +122,7 @@ if (nf1 ne 1) or (nr2 ne 1) or (ha[n-1] eq 0) or (release_back_v lt 0.8)
   let fails = fails + 1
 end
 meas tran iavg avg i(va) from=1.3m to=1.5m
+wrdata por_slow.txt v(vdda) v(pa)
 let iq_ua = -iavg*1e6
 let startup_fails = fails
 let release_fast_v = $rfv

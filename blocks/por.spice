@@ -1,12 +1,12 @@
 * ------------------------------------------------------------
 * por.spice   power-on reset: PORN low until VDD is up
 * ------------------------------------------------------------
-* PORN rises when VDD rising passes about 0.87 V (0.80 to 1.00 V at every
-* corner) and falls again when VDD falls some 40 mV lower. Self-biased,
-* no bias pin; about 0.25 uA at tt, 0.6 uA at ff_hot.
+* PORN rises when VDD rising passes about 0.87 V (0.86 to 0.93 V over the
+* three corners) and falls again 30 to 40 mV lower. Self-biased, no bias
+* pin; 0.23 uA at tt, 0.61 uA at ff_hot (notes/por-design.md).
 *
 * Trip. A subthreshold reference runs a PTAT current I = n Ut ln 8 / R1
-* (about 80 nA at tt) through MN1 (one unit) and MN2 (eight units); both
+* (about 90 nA at tt) through MN1 (one unit) and MN2 (eight units); both
 * branches return through R2, so VX = 2 I R2 = (2 R2 / R1) n Ut ln 8 and
 * NG = VX + Vgs(MN1). The comparator MPC, gate at NG and source at VDD,
 * sinks into a copy of I/8: N goes high when
@@ -17,18 +17,19 @@
 *
 * Fail-safe. KVL round the reference, VDD = |Vgs(MP2)| + Vds(MN2) + I R1
 * + VX, puts VDD - NG = |Vgs(MP2)| + Vds(MN2) + I R1 - Vgs(MN1) across
-* MPC. MPC is about 100 times weaker than MP2 for its current, so while
-* VDD is too low for the reference to regulate (MN2 out of saturation),
-* MPC cannot beat its sink: a starved reference holds N low.
+* MPC. MPC runs at 12 times MP2's current density and needs Vgs(MN1) -
+* I R1 more drive, so while VDD is too low for the reference to regulate
+* (MN2 out of saturation) MPC cannot beat its sink: a starved reference
+* holds N low.
 *
 * Start-up. X is an inverter on NG: a reference with no current (NG at
 * VSS) sets X, whose MNS pulls PG down and starts the loop; X also holds
 * PORN low. A dead reference cannot release PORN.
 *
-* Hold. On a fast VDD edge the MIM couples H up with VDD; a copy of 2 I/8
-* discharges it in about 2 us at tt. HB low holds PORN low while the
-* reference settles, so a 1 us ramp cannot release PORN early. A slow
-* ramp moves H by picoamperes: it plays no part there.
+* Hold. On a fast VDD edge the MIM couples H up with VDD; two copies of
+* I/8 discharge it (PORN rises 2 us after a 1 us ramp's end at tt). HB low
+* holds PORN low while the reference settles, so a 1 us ramp cannot
+* release PORN early. A slow ramp moves H by picoamperes.
 *
 * PORN = N and not X and not H, through a NAND3 and an output inverter
 * sized for one standard-cell input and its wire (20 fF).
@@ -62,7 +63,7 @@ xmp2b PG   PG  VDD  VNW sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u p
 xmp1b NG   PG  VDD  VNW sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * R1: n Ut ln 8 / I, six units (0.78 Mohm); R2: fifteen units (1.95 Mohm)
-* under both branches, VX = 2 I R2, about 0.3 V at tt
+* under both branches, VX = 2 I R2, about 0.35 V at tt
 xr1a  NS   R1A SUB rhigh w=0.5u l=40u
 xr1b  R1A  R1B SUB rhigh w=0.5u l=40u
 xr1c  R1B  R1C SUB rhigh w=0.5u l=40u
@@ -90,17 +91,17 @@ xmp3  NB3  PG  VDD  VNW sg13_lv_pmos w=2.5u l=1u  as=0.85p ad=0.85p ps=5.68u pd=
 xmn3  NB3  NB3 VSS  SUB sg13_lv_nmos w=2u l=4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- comparator
-* MPC at I/8 on W/L 0.2: 50 nA/sq against MP2's 4, a factor that keeps it
+* MPC at I/8 on W/L 0.2: 12 times MP2's current density, which keeps it
 * off until MN2 is saturated (the fail-safe above)
 xmpc  N    NG  VDD  VNW sg13_lv_pmos w=0.8u l=4u  as=0.27p ad=0.27p ps=2.28u pd=2.28u
 xmnc  N    NB3 VSS  SUB sg13_lv_nmos w=2u l=4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* hysteresis: a second MPC joins while N is high, n Ut ln 2 (about 40 mV
-* of VDD) under the rising trip
+* hysteresis: a second MPC joins while N is high, n Ut ln 2 of drive (30
+* to 40 mV of VDD) under the rising trip
 xmph  NH   NG  VDD  VNW sg13_lv_pmos w=0.8u l=4u  as=0.27p ad=0.27p ps=2.28u pd=2.28u
 xmps  N    NB  NH   VNW sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- dead reference: X = not NG, and the start-up
-* MPX 0.15u/32u sources a few nA; MNX takes it over once NG is up
+* MPX 0.15u/32u is a weak pull-up; MNX takes X over once NG is up
 xmpx  X    NG  VDD  VNW sg13_lv_pmos w=0.15u l=32u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmnx  X    NG  VSS  SUB sg13_lv_nmos w=0.15u l=8u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
 * 0.15u/20u: 0.3 uA of start current, and off leakage at ff_hot (Vgs 0)
