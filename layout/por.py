@@ -18,7 +18,7 @@
 #   channel 3   resistor tops
 # Metal1 stubs run from the devices into Metal2 tracks, one a net in each
 # channel; Metal3 columns join a net's tracks. Ports on Metal2 at the left
-# edge. Helpers copied from layout/efuse_core.py.
+# edge. The drawing functions are those of layout/efuse_core.py.
 import os
 import pya
 
