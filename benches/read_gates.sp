@@ -32,6 +32,7 @@ vseq  vseq  0 {vdd}
 vload vload 0 {vdd}
 vclk  pclk  0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 ven   pen   0 pwl(0 0 25n 0 25.1n {vdd})
+vporn pporn 0 {vdd}
 vtm1  ptm1  0 0
 vtm0  ptm0  0 0
 
@@ -49,7 +50,7 @@ vq pq 0 pwl(0 0
 + {t_row+16*t_read+t_q_rise} 0 {t_row+16*t_read+t_q_rise+100p} {vdd} {t_row+16*t_read+t_lclk_fall} {vdd} {t_row+16*t_read+t_lclk_fall+100p} 0
 + {t_row+17*t_read+t_q_rise} 0 {t_row+17*t_read+t_q_rise+100p} {vdd} {t_row+17*t_read+t_lclk_fall} {vdd} {t_row+17*t_read+t_lclk_fall+100p} 0)
 
-xseq vseq 0 pclk pen ptm1 ptm0 pq
+xseq vseq 0 pclk pen pporn ptm1 ptm0 pq
 + gs0 gs1 gs2 gs3 gs4 gs5 gs6 gs7 gs8 gs9 gs10 gs11 gs12 gs13 gs14 gs15
 + gdis gdisr gben gts1 gts2 gts5 glclk gdout gdone efuse_seq_gates
 

@@ -6,12 +6,15 @@
 * clock and pins, 100 ps edges
 vclk pclk 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 
+* power-on reset held released: the decks' EN starts each read
+vporn pporn 0 {vdd}
+
 * sequencer in Icarus
 * ivlng maps the vectors onto the module's ports in declaration order, buses
 * most significant bit first.
-ainputs [pclk pen ptm1 ptm0 q] [clk_d en_d tm1_d tm0_d q_d] input_bridge
+ainputs [pclk pen pporn ptm1 ptm0 q] [clk_d en_d porn_d tm1_d tm0_d q_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-asequencer [clk_d en_d tm1_d tm0_d q_d]
+asequencer [clk_d en_d porn_d tm1_d tm0_d q_d]
 + [s15_d s14_d s13_d s12_d s11_d s10_d s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
 +  dis_d disr_d ben_d ts1_d ts2_d ts5_d lclk_d dout_d done_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/efuse_seq.vvp"] delay=100p

@@ -21,10 +21,10 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # ports
-# TM and EN are static during a read and Q settles 10 ns before its
-# capture edge, so 20 % of the period each way is a loose budget. EN
-# clears the synchroniser asynchronously; its release is timed by the
-# recovery check like any other input.
+# TM, EN and PORN are static during a read and Q settles 10 ns before its
+# capture edge, so 20 % of the period each way is a loose budget. EN and
+# PORN clear the synchroniser asynchronously through their AND; the
+# release of either is timed by the recovery check like any other input.
 set port_budget [expr {0.2 * $clk_period}]
 set outside [at_mean_arrival clk]
 set inputs [all_inputs -no_clocks]

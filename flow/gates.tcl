@@ -18,7 +18,7 @@ proc read_text {path} {
 }
 
 # subcircuit ports, in the order of the rig's pins
-set ports {VDD VSS CLK EN TM1 TM0 Q
+set ports {VDD VSS CLK EN PORN TM1 TM0 Q
     S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
     DIS DISR BEN TS1 TS2 TS5 LCLK DOUT DONE}
 
@@ -26,7 +26,7 @@ set ports {VDD VSS CLK EN TM1 TM0 Q
 proc node_name {net} {
     set net [string trimleft $net \\]
     if {[regexp {^(s|tm)\[(\d+)\]$} $net -> bus bit]} { return [string toupper $bus]$bit }
-    if {$net in {clk en q dis disr ben ts1 ts2 ts5 lclk dout done}} { return [string toupper $net] }
+    if {$net in {clk en porn q dis disr ben ts1 ts2 ts5 lclk dout done}} { return [string toupper $net] }
     return n_[regsub -all {[^A-Za-z0-9_]} $net _]
 }
 

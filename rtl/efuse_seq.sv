@@ -6,6 +6,7 @@
 module efuse_seq (
     input  logic        clk,
     input  logic        en,
+    input  logic        porn,
     input  logic [1:0]  tm,
     input  logic        q,
     output logic [15:0] s,
@@ -31,12 +32,24 @@ module efuse_seq (
     } state_type;
 
     // enable synchroniser
+    // EN and the power-on reset PORN each clear it asynchronously, so a row
+    // starts only once both are high, from IDLE, and the release stays
+    // synchronous to CLK. Their AND is the one combined signal in the design
+    // and is safe as a clear: it can pulse low only when an input goes low,
+    // which is a real reset; a high runt, when one input rises as the other
+    // falls, can release the clear for at most a gate delay, and a flop it
+    // leaves set is cleared again as the clear returns, before the second
+    // stage can pass it on. Every other flop is cleared by reset_n, a flop's
+    // output.
     logic [1:0] enable_sync;
+    logic       enabled;
     logic       reset_n;
 
-    always_ff @(posedge clk or negedge en)
-        if (!en) enable_sync <= 2'b00;
-        else     enable_sync <= {enable_sync[0], 1'b1};
+    assign enabled = en & porn;
+
+    always_ff @(posedge clk or negedge enabled)
+        if (!enabled) enable_sync <= 2'b00;
+        else          enable_sync <= {enable_sync[0], 1'b1};
 
     assign reset_n = enable_sync[1];
 

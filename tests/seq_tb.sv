@@ -15,8 +15,12 @@ module seq_tb;
 
     typedef enum int { HEALTHY, STUCK_LOW, STUCK_HIGH } fault_type;
 
+    // the pin that starts and ends or aborts a read; the other is high
+    typedef enum int { EN_PIN, PORN_PIN } pin_type;
+
     logic        clk = 1'b0;
     logic        en;
+    logic        porn;
     logic [1:0]  tm;
     logic        q;
     logic [15:0] s;
@@ -25,6 +29,9 @@ module seq_tb;
     efuse_seq dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // the sequencer runs only while both resets are released
+    wire         enabled = en && porn;
 
     // results
     int passed = 0;
@@ -84,7 +91,7 @@ module seq_tb;
             if (s[i] === 1'b1 && s_previous[i] !== 1'b1) select_time[i] = $realtime;
             if (s[i] === 1'b0 && s_previous[i] === 1'b1) begin
                 select_fall[i] = $realtime;
-                if (en && dis !== 1'b1) break_before_make++;
+                if (enabled && dis !== 1'b1) break_before_make++;
             end
         end
         if ($countones(s) > 1) multiple_selects++;
@@ -96,19 +103,19 @@ module seq_tb;
         if (slot < 18) latch_rise_time[slot] = $realtime;
         slot++;
     end
-    always @(negedge lclk) if (en && slot >= 1 && slot <= 18) latch_fall_time[slot - 1] = $realtime;
+    always @(negedge lclk) if (enabled && slot >= 1 && slot <= 18) latch_fall_time[slot - 1] = $realtime;
 
     always @(negedge dis) begin
         if (slot < 18) discharge_fall_time[slot] = $realtime;
         if (slot >= 2 && s === 16'd0) break_before_make++;
     end
-    always @(posedge dis) if (en && slot >= 1 && slot <= 18) discharge_rise_time[slot - 1] = $realtime;
+    always @(posedge dis) if (enabled && slot >= 1 && slot <= 18) discharge_rise_time[slot - 1] = $realtime;
 
     realtime done_rise;
     always @(posedge done) done_rise = $realtime;
 
     always @(s, dis, disr, ben, ts1, ts2, ts5, lclk, dout, done)
-        if (en && $realtime != last_edge) off_edge_changes++;
+        if (enabled && $realtime != last_edge) off_edge_changes++;
 
     // expected outputs, tau from the first edge after the synchroniser
     typedef struct packed {
@@ -183,11 +190,23 @@ module seq_tb;
         return {text, ")"};
     endfunction
 
+    function automatic string pin_name(input pin_type pin);
+        return pin == PORN_PIN ? "porn" : "en";
+    endfunction
+
+    task automatic drive(input pin_type pin, input logic value);
+        if (pin == PORN_PIN) porn = value;
+        else                 en   = value;
+    endtask
+
     // one read, optionally aborted at abort_at (ns after the first edge)
+    // pin rises to start the read and falls to end or abort it; the other
+    // pin is high throughout.
     task automatic read(input string name, input logic [1:0] mode,
                         input logic [15:0] fuses, input fault_type latch_fault,
                         input realtime abort_at = -1.0,
-                        input logic [1:0] mode_late = 2'bxx);
+                        input logic [1:0] mode_late = 2'bxx,
+                        input pin_type pin = EN_PIN);
         logic [15:0] bits;
         logic        pass;
         realtime     start, tau;
@@ -222,9 +241,12 @@ module seq_tb;
         mismatches = 0;
         first_mismatch = "";
 
-        // en rises 5 ns after a rising edge
+        // The read's pin low, then the other high: the sequencer stays in
+        // reset. The read's pin rises 5 ns after a rising edge.
+        drive(pin, 1'b0);
+        #1 drive(pin == PORN_PIN ? EN_PIN : PORN_PIN, 1'b1);
         @(posedge clk);
-        #5 en = 1'b1;
+        #5 drive(pin, 1'b1);
         start = $realtime + 15 + 2 * PERIOD;
 
         // compare every half cycle at its middle
@@ -244,12 +266,14 @@ module seq_tb;
         end
 
         if (abort_at >= 0) begin
-            // abort: en falls off the clock edges, outputs return at once
-            #2 en = 1'b0;
+            // abort: the pin falls off the clock edges, outputs return at once
+            #2 drive(pin, 1'b0);
             #0.001;
-            check(observed() === reset_values(), {name, ": outputs reset at once when en falls"});
+            check(observed() === reset_values(),
+                  {name, ": outputs reset at once when ", pin_name(pin), " falls"});
             repeat (3) @(posedge clk);
-            #1 check(observed() === reset_values(), {name, ": outputs held in reset while en low"});
+            #1 check(observed() === reset_values(),
+                     {name, ": outputs held in reset while ", pin_name(pin), " low"});
             check(mismatches == 0, {name, ": waveform up to the abort ", first_mismatch});
             return;
         end
@@ -295,16 +319,18 @@ module seq_tb;
                         {name, ": done rises at the end of the shift-out"});
         else      check(done_rise < 0, {name, ": done stays low after a failed check read"});
 
-        // second read follows after en low
-        #3 en = 1'b0;
-        #0.001 check(observed() === reset_values(), {name, ": outputs reset when en falls"});
+        // second read follows after the pin's fall
+        #3 drive(pin, 1'b0);
+        #0.001 check(observed() === reset_values(),
+                     {name, ": outputs reset when ", pin_name(pin), " falls"});
         repeat (2) @(posedge clk);
     endtask
 
-    // power-up with en high, then reset
+    // power-up with en high and porn high, then reset by en
     task automatic power_up;
         int unknown;
         en = 1'b1;
+        porn = 1'b1;
         tm = 2'b00;
         fault = HEALTHY;
         pattern = 16'h0000;
@@ -345,6 +371,19 @@ module seq_tb;
         read("abort in settling", 2'b00, 16'h00FF, HEALTHY, 5 * PERIOD + 5);
         read("abort after done", 2'b11, 16'h8001, HEALTHY, DONE_START + 2 * PERIOD + 5);
         read("final read", 2'b00, 16'h5A5A, HEALTHY);
+
+        // the power-on reset with en high: reads started by its rise,
+        // aborted by its fall, each followed by a full read
+        read("porn: tm 00", 2'b00, 16'b1001_1101_0010_1011, HEALTHY, -1.0, 2'bxx, PORN_PIN);
+        read("porn: abort at fuse 7 with dis low", 2'b10, 16'hBEEF, HEALTHY,
+             FUSE_START + 7 * READ_CYCLES * PERIOD + 15, 2'bxx, PORN_PIN);
+        read("porn: read after abort", 2'b10, 16'h4321, HEALTHY, -1.0, 2'bxx, PORN_PIN);
+        read("porn: abort with lclk high", 2'b01, 16'hFFFF, HEALTHY,
+             FUSE_START + 11 * READ_CYCLES * PERIOD + 33, 2'bxx, PORN_PIN);
+        read("porn: abort after done", 2'b11, 16'h8001, HEALTHY, DONE_START + 2 * PERIOD + 5,
+             2'bxx, PORN_PIN);
+        read("porn: latch stuck high", 2'b00, 16'h1234, STUCK_HIGH, -1.0, 2'bxx, PORN_PIN);
+        read("en after porn: final read", 2'b01, 16'hA55A, HEALTHY);
 
         $fdisplay(STDOUT, "%0d passed, %0d failed", passed, failed);
         if (failed > 0) $stop;

@@ -7,10 +7,11 @@ module seq_timing;
 
     localparam int STDOUT = 32'h8000_0001;
 
-    logic        clk = 1'b0;
-    logic        en  = 1'b0;
-    logic [1:0]  tm  = 2'b00;
-    logic        q   = 1'b0;
+    logic        clk  = 1'b0;
+    logic        en   = 1'b0;
+    logic        porn = 1'b1;
+    logic [1:0]  tm   = 2'b00;
+    logic        q    = 1'b0;
     logic [15:0] s;
     logic        dis, disr, ben, ts1, ts2, ts5, lclk, dout, done;
 
