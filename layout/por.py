@@ -4,21 +4,27 @@
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #   klayout -zz -r layout/por.py -rd out=build/gds/por.gds [-rd png=por.png]
 #
-# Floor plan, bottom up, inside a ptap guard ring (SUB):
-#   substrate tap row
-#   channel 0   NMOS gates
-#   NMOS row    dummy, MN2 a-d, MN1, MN2 e-h, dummy (MN1 at the centroid of
-#               the eight), the I/8 copies, start-up, logic
-#   channel 1   NMOS drains and sources, PMOS gates
-#   PMOS row    one NWell: dummy, MP1a, MP2a, MP2b, MP1b, dummy (A B B A),
-#               MP3, the comparator, the logic; ntaps within 20 um
-#   channel 2   PMOS drains and sources, resistor bottoms
-#   rhigh row   dummy, R2 (8 units), R1 (6), R2 (7), dummy: one unit
-#               0.5u x 40u, R1 at the centroid of R2; the MIM to its right
-#   channel 3   resistor tops
+# Floor plan, bottom up, inside a ptap guard ring (SUB), 94.5 x 50.3 um:
+#   channel 0   reference gates; resistor bottoms, NS and VX
+#   band 0      the reference row: dummy, MN2 a-d, MN1, MN2 e-h, dummy (MN1
+#               at the centroid of the eight); to its right the rhigh bank,
+#               dummy, R2 (8 units), R1 (6), R2 (7), dummy, one unit 0.5u x
+#               40u, R1 at the centroid of R2, standing up to channel 5
+#   channel 1   reference drains and sources, gates of band 1
+#   band 1      the I/8 copies (MN3, MNC, MNH1, MNH2), MNX, MNS
+#   channel 2
+#   band 2      MNR, the logic's NMOS; the MIM over the channels beside it
+#   channel 3
+#   band 3      one NWell over bands 3 and 4: ntap, dummy, MP1a, MP2a, MP2b,
+#               MP1b, dummy (A B B A), ntap, MP3, the comparator, the two
+#               inverters, ntaps within 20 um of every PMOS
+#   channel 4
+#   band 4      MPX (32 um long), the NAND3's PMOS and the output PMOS
+#   channel 5   PMOS drains; resistor tops, R2G, VSS
 # Metal1 stubs run from the devices into Metal2 tracks, one a net in each
-# channel; Metal3 columns join a net's tracks. Ports on Metal2 at the left
-# edge. The drawing functions are those of layout/efuse_core.py.
+# channel (a lower row's nets below an upper row's); Metal3 columns join a
+# net's tracks. Ports on Metal2 from the left edge; the cell's box starts
+# at (0, 0). The drawing functions are those of layout/efuse_core.py.
 import os
 import pya
 
@@ -109,7 +115,8 @@ def shapes_of(cell, name):
 class Row:
     """One row of devices: (name, pcell, D or top, G, S or bottom); '|' opens a group."""
 
-    def __init__(self, items, x0=1.0, gap=GAP):
+    def __init__(self, items, x0=1.0, gap=GAP, up=None):
+        self.up = up                      # the band whose channel takes the up pins
         self.devs = []
         x = x0
         for item in items:
@@ -152,7 +159,7 @@ class Row:
         return pins
 
     def top(self):
-        return max(y for _, _, y in self.up_pins())
+        return max([y for _, _, y in self.up_pins()] + [self.y + 0.3])
 
     def bottom_reach(self):
         return max([self.y - y for _, _, y in self.down_pins()] + [0.0])
@@ -188,15 +195,21 @@ class Channel:
         return self.y0 + 0.5 + SLOT * (len(self.slots) - 1)
 
 
-def stack(rows, chans, y0=0.0):
-    rows[0].y = y0
-    for i, ch in enumerate(chans):
-        ch.y0 = rows[i].top()
-        rows[i + 1].y = ch.last() + 0.195 + 0.3 + rows[i + 1].bottom_reach()
+def stack(bands, chans, y0):
+    """bands[i] lies between chans[i] and chans[i + 1]; a row whose `up` names
+    a later band sends its up pins to the channel above that band."""
+    chans[0].y0 = y0
+    for i, band in enumerate(bands):
+        y = chans[i].last() + 0.195 + 0.3 + max(r.bottom_reach() for r in band)
+        for r in band:
+            r.y = y
+            r.up = i if r.up is None else r.up
+        chans[i + 1].y0 = max(r.top() for b in bands[:i + 1] for r in b if r.up == i)
 
 
-def wire(top, rows, chans, drops=()):
-    """Stubs, Via1 and Metal2 tracks; a Metal3 column for every net on more than one track.
+def wire(top, bands, chans, drops=(), fixed=None, keep_out=()):
+    """Stubs, Via1 and Metal2 tracks; a Metal3 column for every net on more than one track,
+    at the x that `fixed` gives it or else the nearest free one outside `keep_out`.
 
     Returns {net: [(x_lo, x_hi, y) of its tracks]}."""
     tracks = {}
@@ -208,19 +221,19 @@ def wire(top, rows, chans, drops=()):
         tracks.setdefault((i, ty, net), []).append(x)
         cols.append((x, ty, y))
     for i, ch in enumerate(chans):
-        for net, x, y in rows[i].up_pins():
+        for net, x, y in [p for b in bands for r in b if r.up == i - 1 for p in r.up_pins()]:
             ty = ch.y_of(net, True)
             box(top, "Metal1", x - 0.08, y - 0.05, x + 0.08, ty)
             via1(top, x, ty)
             tracks.setdefault((i, ty, net), []).append(x)
-        for net, x, y in rows[i + 1].down_pins():
+        for net, x, y in [p for r in (bands[i] if i < len(bands) else []) for p in r.down_pins()]:
             ty = ch.y_of(net, False)
             box(top, "Metal1", x - 0.08, ty, x + 0.08, y + 0.05)
             via1(top, x, ty)
             tracks.setdefault((i, ty, net), []).append(x)
     for net in sorted(set(k[2] for k in tracks)):
         mine = [k for k in tracks if k[2] == net]
-        if len(mine) < 2:
+        if len(mine) < 2 or net == "SUB":       # SUB: each track to the ring
             continue
         ys = [k[1] for k in mine]
         lo, hi = min(ys), max(ys)
@@ -229,8 +242,12 @@ def wire(top, rows, chans, drops=()):
         best = None
         for j in range(-120, 121):
             x = round((round(centre / COL) + j) * COL, 3)
+            if (fixed or {}).get(net) is not None:
+                x = fixed[net] if j == 0 else -1.0
             if x < 1.6 or any(abs(x - cx) < COL - 0.01 and not (hi + 0.7 < clo or lo - 0.7 > chi)
                               for cx, clo, chi in cols):
+                continue
+            if any(x1 - 0.3 < x < x2 + 0.3 and not (hi < y1 or lo > y2) for x1, y1, x2, y2 in keep_out):
                 continue
             ok = True
             for k in mine:                # a shared slot must stay disjoint
@@ -261,12 +278,20 @@ def wire(top, rows, chans, drops=()):
     return out
 
 
-def nwell(top, row, margin=0.6):
-    b = pya.Box()
-    for dv in row.devs:
-        b += dv["cell"].bbox_per_layer(layer("Activ")).moved(um(dv["x"]), um(row.y))
-    box(top, "NWell", b.left * 0.001 - margin, row.y - BAR - 0.35,
-        b.right * 0.001 + margin, b.top * 0.001 + margin)
+def nwell(top, rows, margin=0.6):
+    """One NWell over the PMOS rows: a box round each row's Activ, and between
+    two rows over the width they share."""
+    boxes = []
+    for row in rows:
+        b = pya.Box()
+        for dv in row.devs:
+            b += dv["cell"].bbox_per_layer(layer("Activ")).moved(um(dv["x"]), um(row.y))
+        boxes.append((b.left * 0.001 - margin, row.y - BAR - 0.35,
+                      b.right * 0.001 + margin, b.top * 0.001 + margin))
+    for x1, y1, x2, y2 in boxes:
+        box(top, "NWell", x1, y1, x2, y2)
+    for (a1, _, a2, at), (b1, bb, b2, _) in zip(boxes, boxes[1:]):
+        box(top, "NWell", max(a1, b1), at, min(a2, b2), bb)
 
 
 RING = 1.0      # ptap guard ring, Activ width
@@ -292,102 +317,108 @@ def ring(cell, w, h):
 # ------------------------------------------------------------
 def draw_por():
     top = layout.create_cell("por")
-    X0 = 2.4                                   # rows start inside the ring
+    X0 = 2.0                                   # rows start inside the ring
 
     unit_n = nmos("2u", "4u")                  # reference unit
-    nrow = [("xdn1", unit_n, "VSS", "VSS", "VSS")]
+    n1 = [("xdn1", unit_n, "VSS", "VSS", "VSS")]
     for k in "abcd":
-        nrow.append(("xmn2" + k, unit_n, "PG", "NG", "NS"))
-    nrow.append(("xmn1", unit_n, "NG", "NG", "VX"))                          # centroid
+        n1.append(("xmn2" + k, unit_n, "PG", "NG", "NS"))
+    n1.append(("xmn1", unit_n, "NG", "NG", "VX"))                            # centroid
     for k in "efgh":
-        nrow.append(("xmn2" + k, unit_n, "PG", "NG", "NS"))
-    nrow += [("xdn2", unit_n, "VSS", "VSS", "VSS"), "|",
-             ("xmn3", unit_n, "NB3", "NB3", "VSS"),
-             ("xmnc", unit_n, "N", "NB3", "VSS"),
-             ("xmnh1", unit_n, "H", "NB3", "VSS"),
-             ("xmnh2", unit_n, "H", "NB3", "VSS"), "|",
-             ("xmnx", nmos("0.15u", "8u"), "X", "NG", "VSS"),
-             ("xmns", nmos("0.15u", "20u"), "PG", "X", "VSS"),
-             ("xmnr", nmos("0.5u", "2u"), "N", "X", "VSS"), "|",
-             ("xi1n", nmos("0.5u", "1u"), "NB", "N", "VSS"),
-             ("xi2n", nmos("0.5u", "1u"), "XB", "X", "VSS"),
-             ("xi3n", nmos("1u", "0.5u"), "HB", "H", "VSS"),
-             ("xg1n", nmos("0.5u", "0.13u"), "RST", "N", "MG1"),
-             ("xg2n", nmos("0.5u", "0.13u"), "MG2", "XB", "MG1"),
-             ("xg3n", nmos("0.5u", "0.13u"), "MG2", "HB", "VSS"),
-             ("xon", nmos("1u", "0.13u"), "PORN", "RST", "VSS")]
+        n1.append(("xmn2" + k, unit_n, "PG", "NG", "NS"))
+    n1.append(("xdn2", unit_n, "VSS", "VSS", "VSS"))
+    n2 = [("xmn3", unit_n, "NB3", "NB3", "VSS"),
+          ("xmnc", unit_n, "N", "NB3", "VSS"),
+          ("xmnh1", unit_n, "H", "NB3", "VSS"),
+          ("xmnh2", unit_n, "H", "NB3", "VSS"), "|",
+          ("xmnx", nmos("0.15u", "8u"), "X", "NG", "VSS"),
+          ("xmns", nmos("0.15u", "20u"), "PG", "X", "VSS")]
+    n3 = [("xmnr", nmos("0.5u", "2u"), "N", "X", "VSS"), "|",
+          ("xi1n", nmos("0.5u", "1u"), "NB", "N", "VSS"),
+          ("xi2n", nmos("0.5u", "1u"), "XB", "X", "VSS"),
+          ("xi3n", nmos("1u", "0.5u"), "HB", "H", "VSS"),
+          ("xg1n", nmos("0.5u", "0.13u"), "RST", "N", "MG1"),
+          ("xg2n", nmos("0.5u", "0.13u"), "MG2", "XB", "MG1"),
+          ("xg3n", nmos("0.5u", "0.13u"), "MG2", "HB", "VSS"),
+          ("xon", nmos("1u", "0.13u"), "PORN", "RST", "VSS")]
 
     half = pmos("10u", "1u", 2)                # mirror halves, 5 um fingers
     tap = ("ntap1", dict(w="1u", l="2u"))
-    prow = [("nt0", tap, "VNW", None, "VNW"),
-            ("xdp1", half, "VDD", "VDD", "VDD"),
-            ("xmp1a", half, "NG", "PG", "VDD"),
-            ("xmp2a", half, "PG", "PG", "VDD"),
-            ("xmp2b", half, "PG", "PG", "VDD"),
-            ("xmp1b", half, "NG", "PG", "VDD"),
-            ("xdp2", half, "VDD", "VDD", "VDD"),
-            ("nt1", tap, "VNW", None, "VNW"), "|",
-            ("xmp3", pmos("2.5u", "1u"), "NB3", "PG", "VDD"),
-            ("xmpc", pmos("0.8u", "4u"), "N", "NG", "VDD"),
-            ("xmph", pmos("0.8u", "4u"), "NH", "NG", "VDD"),
-            ("xmps", pmos("0.5u", "0.5u"), "N", "NB", "NH"),
-            ("nt2", tap, "VNW", None, "VNW"),
-            ("xmpx", pmos("0.15u", "32u"), "X", "NG", "VDD"),          # ntaps 17 um from its middle
-            ("nt3", tap, "VNW", None, "VNW"),
-            ("xi1p", pmos("0.5u", "1u"), "NB", "N", "VDD"),
-            ("xi2p", pmos("0.5u", "1u"), "XB", "X", "VDD"),
-            ("xi3p", pmos("0.15u", "2u"), "HB", "H", "VDD"),
-            ("xg1p", pmos("0.5u", "0.13u"), "RST", "N", "VDD"),
-            ("xg2p", pmos("0.5u", "0.13u"), "RST", "XB", "VDD"),
-            ("xg3p", pmos("0.5u", "0.13u"), "RST", "HB", "VDD"),
-            ("xop", pmos("1u", "0.13u"), "PORN", "RST", "VDD"),
-            ("nt4", tap, "VNW", None, "VNW")]
+    p1 = [("nt0", tap, "VNW", None, "VNW"),
+          ("xdp1", half, "VDD", "VDD", "VDD"),
+          ("xmp1a", half, "NG", "PG", "VDD"),
+          ("xmp2a", half, "PG", "PG", "VDD"),
+          ("xmp2b", half, "PG", "PG", "VDD"),
+          ("xmp1b", half, "NG", "PG", "VDD"),
+          ("xdp2", half, "VDD", "VDD", "VDD"),
+          ("nt1", tap, "VNW", None, "VNW"), "|",
+          ("xmp3", pmos("2.5u", "1u"), "NB3", "PG", "VDD"),
+          ("xmpc", pmos("0.8u", "4u"), "N", "NG", "VDD"),
+          ("xmph", pmos("0.8u", "4u"), "NH", "NG", "VDD"),
+          ("xmps", pmos("0.5u", "0.5u"), "N", "NB", "NH"),
+          ("nt2", tap, "VNW", None, "VNW"), "|",
+          ("xi1p", pmos("0.5u", "1u"), "NB", "N", "VDD"),
+          ("xi2p", pmos("0.5u", "1u"), "XB", "X", "VDD"),
+          ("nt3", tap, "VNW", None, "VNW")]
+    p2 = [("xmpx", pmos("0.15u", "32u"), "X", "NG", "VDD"), "|",       # band 3's ntaps under it
+          ("xi3p", pmos("0.15u", "2u"), "HB", "H", "VDD"),
+          ("xg1p", pmos("0.5u", "0.13u"), "RST", "N", "VDD"),
+          ("xg2p", pmos("0.5u", "0.13u"), "RST", "XB", "VDD"),
+          ("xg3p", pmos("0.5u", "0.13u"), "RST", "HB", "VDD"),
+          ("xop", pmos("1u", "0.13u"), "PORN", "RST", "VDD")]
 
     # rhigh units: one chain NS - R1 - VX - R2 - VSS, drawn as R2 (units
-    # o..h), R1 (f..a, its ends NS and VX), R2 (g..a, VX at R1's side);
-    # top and bottom of each unit alternate along the row
+    # o..h), R1 (a..f), R2 (a..g), R1 at the centroid of R2. Ends alternate
+    # along each group so that NS and VX come out at the bottom, beside the
+    # reference's sources, and VSS and the two R2G ends at the top.
     res = ("rhigh", dict(w="0.5u", l="40u", b="0"))
     left = ["VSS", "R2N", "R2M", "R2L", "R2K", "R2J", "R2I", "R2H", "R2G"]    # 8 units
-    mid = ["R2G", "NS", "R1A", "R1B", "R1C", "R1D", "R1E", "VX"]              # jump, then R1
+    mid = ["NS", "R1A", "R1B", "R1C", "R1D", "R1E", "VX"]                     # 6 units
     right = ["VX", "R2A", "R2B", "R2C", "R2D", "R2E", "R2F", "R2G"]           # 7 units
-    units = list(zip(left, left[1:])) + list(zip(mid[1:], mid[2:])) + list(zip(right, right[1:]))
-    rrow = [("xrd1", res, "SUB", None, "SUB")]
-    for k, (a, b) in enumerate(units):        # even: a on top
-        rrow.append(("xr%d" % k, res, a, None, b) if k % 2 == 0 else ("xr%d" % k, res, b, None, a))
-    ends = ("VSS", "NS", "VX", "R2G")         # nets that leave the row
-    bottoms = tuple(sorted(set(d["s"] for d in [dict(s=i[4]) for i in rrow]) - set(ends) - {"SUB"}))
-    tops = tuple(sorted(set(d["d"] for d in [dict(d=i[2]) for i in rrow]) - set(ends) - {"SUB"}))
-    rrow.append(("xrd2", res, "SUB", None, "SUB"))
+    rr = [("xrd1", res, "VSS", None, "VSS")]                                # beside VSS's end
+    for k, (a, b) in enumerate(zip(left, left[1:])):          # even: a on top
+        rr.append(("xrl%d" % k, res, a, None, b) if k % 2 == 0 else ("xrl%d" % k, res, b, None, a))
+    for g, chain in (("m", mid), ("r", right)):               # even: a at the bottom
+        for k, (a, b) in enumerate(zip(chain, chain[1:])):
+            rr.append(("xr%s%d" % (g, k), res, b, None, a) if k % 2 == 0 else
+                      ("xr%s%d" % (g, k), res, a, None, b))
+    rr.append(("xrd2", res, "SUB", None, "SUB"))                            # to the ring
 
-    rows = [None, Row(nrow, x0=X0), Row(prow, x0=X0), Row(rrow, x0=X0 + 1.0, gap=0.9), Row([])]
-    width = max(r.right for r in rows[1:4]) + 1.0
-    rows[0] = Row([("sub", ("ptap1", dict(w="%.2fu" % (width - X0), l="0.6u")), "SUB", None, "SUB")],
-                  x0=X0)
-    chans = [Channel(["SUB", "VSS", "NG", "NB3", "X", "N", "H", "XB", "HB", "RST"]),
-             Channel(["VSS", "VX", "NS", "NG", "PG", "NB3", "N", "H", "X", ("NB", "MG1"),
-                      ("XB", "MG2"), "HB", "RST", "PORN", "NB", "XB", "X", "H", "N",
-                      "NG", "PG", "VDD"]),
-             Channel(["VNW", "VDD", "NG", "PG", "NB3", "N", "NH", "X", "NB", "XB", "HB",
-                      "RST", "PORN", "H",
-                      bottoms, "R2G", "NS", "VX", "VSS", "SUB"]),
-             Channel([tops, "R2G", "NS", "VX", "VSS", "SUB"])]
-    stack(rows[:4], chans[:3], y0=RING + 0.6)
-    chans[3].y0 = rows[3].top()
-    rows[4].y = chans[3].last() + 0.7
+    # reference units 0.6 apart, so that the row and the rhigh bank fit in 95 um
+    rows = dict(n1=Row(n1, x0=X0, gap=0.6), n2=Row(n2, x0=X0), n3=Row(n3, x0=X0),
+                p1=Row(p1, x0=X0), p2=Row(p2, x0=X0))
+    # the rhigh bank right of the reference row, from the bottom channel to
+    # the top one; the MIM over the channels right of the short logic row
+    XR = max(r.right for r in rows.values()) + 1.4
+    rows["r"] = Row(rr, x0=XR + 0.2, gap=0.9, up=4)
+    bands = [[rows["n1"], rows["r"]], [rows["n2"]], [rows["n3"]], [rows["p1"]], [rows["p2"]]]
+    bottoms = tuple(sorted(set(i[4] for i in rr) - {"SUB", "VSS", "NS", "VX"}))
+    tops = tuple(sorted(set(i[2] for i in rr) - {"SUB", "VSS", "R2G"}))
+    # slots bottom to top: the lower row's nets, then the upper row's; a
+    # tuple shares a slot between nets that lie apart along it
+    chans = [Channel([("VSS", "SUB"), ("NG",) + bottoms, "NS", "VX"]),
+             Channel(["VSS", "NS", "PG", ("VX", "NB3"), "NG", "X"]),
+             Channel(["VSS", "NB3", "PG", "X", "N", "H", "XB", "HB", "RST"]),
+             Channel(["VSS", "MG1", "MG2", "XB", "HB", "RST", "PORN", "N", "NB",
+                      "VDD", "PG", "NG", "X"]),
+             Channel(["VNW", "VDD", ("PG", "NH"), "NB3", "NB", "NG", "N", "XB", "H", "HB", "RST"]),
+             Channel([("VDD", "VSS") + tops, ("X", "SUB"), ("HB", "R2G"), "RST", "PORN"])]
+    stack(bands, chans, RING + 0.6)
+    for b in bands:
+        for r in b:
+            r.draw(top)
+    nwell(top, [rows["p1"], rows["p2"]])
 
-    # MIM right of the rhigh row: top plate (TopMetal1) VDD, bottom (Metal5) H
-    xm = rows[3].right + 4.0
-    ym = rows[3].y + 8.0
+    # MIM: top plate (TopMetal1) VDD, bottom (Metal5) H; its plates lie over
+    # channel tracks (Metal2 and Metal3), fed by Metal3 drops from the channels
+    # below (H) and above (VDD) the logic row
+    xm, ym = rows["n3"].right + 5.0, rows["n3"].y - 3.5
     place(top, pcell("cmim", w="7u", l="7u"), xm, ym)
     xh, yh = xm - 1.2, ym + 1.5               # H: Metal3 up to the Metal5 plate
-    xv, yv = xm - 3.2, ym + 3.5               # VDD: Metal3 up to TopMetal1
-    drops = [(2, "H", xh, yh), (2, "VDD", xv, yv)]
-
-    for r in rows[:4]:
-        r.draw(top)
-    nwell(top, rows[2])
-    nets = wire(top, rows, chans, drops=drops)
-
+    xv, yv = xm - 3.2, ym + 3.5               # VDD: Metal3 down to TopMetal1
+    drops = [(2, "H", xh, yh), (3, "VDD", xv, yv)]
+    nets = wire(top, bands, chans, drops=drops, fixed={"VSS": XR - 0.8},
+                keep_out=[(xm - 0.6, ym - 0.6, xm + 7.6, ym + 7.6)])
     via(top, "Via3", "Metal3", "Metal4", xh, yh)
     box(top, "Metal4", xh - 0.195, yh - 0.195, xm + 0.7, yh + 0.195)
     via(top, "Via4", "Metal4", "Metal5", xm + 0.5, yh)
@@ -398,18 +429,28 @@ def draw_por():
     box(top, "TopVia1", xt - 0.21, yv - 0.21, xt + 0.21, yv + 0.21)
     box(top, "Metal5", xt - 0.31, yv - 0.31, xt + 0.31, yv + 0.31)
     box(top, "TopMetal1", xt - 0.82, yv - 0.82, xm + 1.0, yv + 0.82)
-    W = round(max(xm + 7.6, width) + 1.2 + 0.1 + RING, 2)
-    H_ = round(rows[4].y + 1.2 + RING, 2)
+
+    W = round(rows["r"].right + 1.2 + RING + 0.1, 2)
+    H_ = round(chans[-1].last() + 0.195 + 0.6 + RING + 0.1, 2)
     ring(top, W, H_)
-    # SUB: the tap row's track to the ring
+    # SUB: the rhigh dummies' tracks on to the ring's right side
     for (x1, x2, y) in nets["SUB"]:
-        via1(top, 0.6, y)
-        box(top, "Metal2", 0.4, y - 0.195, x1, y + 0.195)
-    # ports on Metal2 at the left edge, from the lowest track of each net
-    for net in ("VDD", "VSS", "VNW", "PORN", "SUB"):
+        box(top, "Metal2", x2, y - 0.195, W - 0.4, y + 0.195)
+        via1(top, W - 0.6, y)
+    # ports on Metal2 from the left edge, from the lowest track of each net;
+    # the edge is the ring's outer one, and the cell is then moved to (0, 0)
+    edge = top.dbbox()
+    for net in ("VDD", "VSS", "VNW", "PORN"):
         x1, x2, y = min(nets[net], key=lambda t: t[2])
-        box(top, "Metal2", 0.2, y - 0.195, x1, y + 0.195)
+        box(top, "Metal2", edge.left, y - 0.195, x1, y + 0.195)
         label(top, "Metal2", net, 0.3, y)
+    ys = RING + 0.6 + 0.5 + SLOT * 2         # SUB from the ring: channel 0's NS slot,
+                                              # whose track lies at the rhigh bank
+    via1(top, 0.6, ys)
+    box(top, "Metal2", edge.left, ys - 0.195, 0.8, ys + 0.195)
+    label(top, "Metal2", "SUB", 0.3, ys)
+    top.transform(pya.DTrans(-edge.left, -edge.bottom))
+    W, H_ = top.dbbox().width(), top.dbbox().height()
     print("por %.2f x %.2f um" % (W, H_))
     return top
 
