@@ -17,19 +17,20 @@ pin, no clock, no trim. IHP SG13G2, sg13_lv devices, rhigh, one MIM.
 
 benches/por.sp; corners tt (1.2 V, 25 C), ss_cold (ss, wcs, 1.08 V, 0 C),
 ff_hot (ff, bcs, 1.32 V, 105 C); schematic at commit 960e14d, the release
-also on the extracted layout (`signoff run signoff/por.toml`, PASS).
+also on the extracted layout (`signoff run signoff/por.toml` at c9cb6a2,
+PASS).
 
 | parameter | condition | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|
 | release level | VDD 0 to supply in 1 ms | 0.865 | 0.927 | 0.880 | V |
-| release level, extracted | same | 0.869 | 0.933 | 0.883 | V |
+| release level, extracted | same | 0.870 | 0.934 | 0.883 | V |
 | release level, mismatch | tt, 40 samples | mean 0.864, sigma 0.0149 | | | V |
 | fall level | supply to 0.5 V in 1 ms | 0.832 | 0.897 | 0.839 | V |
 | hysteresis | | 33 | 30 | 41 | mV |
 | release after a 1 us ramp's end | 0 to supply in 1 us | 2.05 | 4.30 | 0.12 | us |
 | supply current | PORN high, settled | 0.231 | 0.137 | 0.610 | uA |
 | start from the zero-current state | forced, then released | rises once | rises once | rises once | |
-| area | layout/por.py | 137.4 x 91.9 | | | um |
+| area | layout/por.py, ptap ring included | 94.5 x 50.3 | | | um |
 
 Outside the corner set, by hand: ss, wcs at 105 C releases at 0.949 V,
 ff, bcs at 0 C at 0.796 V (notes/por-design.md). PORN does not rise below

@@ -4,8 +4,8 @@ The block (blocks/por.spice, ports VDD VSS SUB VNW PORN) holds PORN low
 until VDD is up and again when VDD dips; PORN is the sequencer's second
 asynchronous reset beside EN. Figures below are from benches/por.sp on the
 schematic at commit 960e14d (`signoff sim signoff/efuse.toml por --corner C`),
-and on the extracted layout by `signoff run signoff/por.toml` at the same
-commit, unless a line says otherwise.
+and on the extracted layout by `signoff run signoff/por.toml` at commit
+c9cb6a2 (the layout of 94.5 x 50.3 um), unless a line says otherwise.
 
 ## Trip
 
@@ -58,14 +58,16 @@ built instead from two threshold voltages and a PTAT voltage:
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | release, 1 ms ramp (V), schematic | 0.865 | 0.927 | 0.880 | 0.8 to 1.0 |
-| release, 1 ms ramp (V), extracted | 0.869 | 0.933 | 0.883 | 0.8 to 1.0 |
+| release, 1 ms ramp (V), extracted | 0.870 | 0.934 | 0.883 | 0.8 to 1.0 |
 | fall, down to 0.5 V in 1 ms (V) | 0.832 | 0.897 | 0.839 | >= 0.6 |
 | supply current, PORN high (uA) | 0.231 | 0.137 | 0.610 | <= 1 (aim 0.6) |
 | 1 us ramp: release after the ramp's end (us) | 2.05 | 4.30 | 0.12 | a few |
 | start-up cases failed (of four) | 0 | 0 | 0 | 0 |
 
-Extracted (capacitance): fall 0.829, 0.893, 0.838 V; supply 0.231, 0.137,
-0.609 uA; 1 us ramp 1.67, 3.77, 0.06 us; no start-up case failed.
+Extracted (capacitance, 392 fF of wiring): fall 0.830, 0.894, 0.839 V;
+supply 0.231, 0.137, 0.609 uA; 1 us ramp 1.66, 3.82, 0.04 us; no start-up
+case failed. The earlier layout of 137.4 x 91.9 um (as at 85104c2, 464 fF
+of wiring) gave 0.869, 0.933 and 0.883 V of release (run at 960e14d).
 
 The supply current at ff_hot, 0.61 uA, is a hair over the 0.6 uA aimed at:
 it is 2.6 times tt's, as the reference current is, from the PTAT rise and
@@ -95,15 +97,30 @@ into VX. Three sigma about the three gating corners: 0.820 to 0.972 V.
 
 ## Layout
 
-layout/por.py, 137.4 x 91.9 um (12,600 um2) inside a ptap ring: the NMOS
-row (reference units D B B B B A B B B B D, copies, start-up, logic), the
-PMOS row in one NWell (D A B B A D mirror, comparator, logic; five ntaps,
-LU.a clean), the rhigh row (D, R2 eight, R1 six, R2 seven, D) and
-the MIM. DRC zero, LVS match, extracted; `signoff run signoff/por.toml`
-ends SIGNOFF PASS (release on the extracted block at every corner).
-The rows run long (the two long-channel start-up devices, 32 and 20 um)
-and leave the top right empty: a fold of the start-up and logic into that
-corner would take the area down by about a third; not done.
+layout/por.py, 94.5 x 50.3 um (4,750 um2; the cell's box from (0, 0))
+inside a ptap ring (SUB), for the macro's 95 um beside the column select:
+
+- the reference row along the bottom (D B B B B A B B B B D, units 0.6 um
+  apart) and to its right the rhigh bank standing over the whole height
+  (D, R2 eight, R1 six, R2 seven, D; one 0.5u x 40u unit at 1.4 um pitch,
+  R1 at the centroid of R2). Its ends alternate so that NS and VX leave at
+  the bottom, into the channel under the reference row (Metal3 up to its
+  sources), and VSS and both ends of the R2 jump at the top; the left dummy
+  is tied to VSS, the right one to the ring. No metal lies over a resistor
+  body.
+- left of the bank, four shorter rows: the I/8 copies with MNX and MNS;
+  MNR and the logic's NMOS, with the MIM over the channels beside them
+  (11 um2 of Metal2 tracks under its plates, no Metal3 column); the mirror
+  (D A B B A D) with MP3, the comparator and two inverters; MPX with the
+  NAND3's and the output's PMOS. Both PMOS rows share one NWell with four
+  ntaps (LU.a clean).
+- VDD, VSS, SUB, VNW and PORN on Metal2 at the left edge.
+
+`signoff run signoff/por.toml` at c9cb6a2 ends SIGNOFF PASS: DRC zero, LVS
+match (61 devices), extraction, the release on the extracted block at every
+corner; `make rules` finds no LU.b or wide-line violation. The height is
+the rhigh unit's 40 um plus its two channels; the width is the reference
+row and the bank side by side.
 
 ## Not covered
 
