@@ -23,12 +23,16 @@ rtl: $(BUILD)/efuse_seq.vvp
 $(BUILD)/efuse_seq.vvp: rtl/efuse_seq.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/efuse_seq.sv
 
-# drawn core, written by its KLayout script
-layout: $(BUILD)/gds/efuse_core.gds
+# drawn core and column select, each written by its KLayout script
+layout: $(BUILD)/gds/efuse_core.gds $(BUILD)/gds/colsel16.gds
 
 $(BUILD)/gds/efuse_core.gds: layout/efuse_core.py | $(BUILD)
 	mkdir -p $(BUILD)/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/efuse_core.py -rd out=$@
+
+$(BUILD)/gds/colsel16.gds: layout/colsel16.py | $(BUILD)
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/colsel16.py -rd out=$@
 
 # fuse row read at typical, every mode, with the RTL sequencer
 # The bits are printed even when the read goes wrong; the exit status
@@ -88,17 +92,21 @@ test-logic:
 logic:
 	tclsh benches/logic.tcl
 
-# own rule script: its tests, then the core's layout
+# own rule script: its tests, then the core's and the column select's layouts
 test-rules:
 	$(PYTHON) tests/rules/test_rules.py
 
 # The script prints its counts and fails only when it cannot measure, so
-# the target holds both counts to zero.
+# the target holds both counts to zero on each layout.
 rules: test-rules layout
 	$(PYTHON) layout/rules.py $(BUILD)/gds/efuse_core.gds > $(BUILD)/rules.log
 	cat $(BUILD)/rules.log
 	grep -qx 'lu_b_violations = 0' $(BUILD)/rules.log
 	grep -qx 'wide_space_violations = 0' $(BUILD)/rules.log
+	$(PYTHON) layout/rules.py $(BUILD)/gds/colsel16.gds > $(BUILD)/rules_colsel16.log
+	cat $(BUILD)/rules_colsel16.log
+	grep -qx 'lu_b_violations = 0' $(BUILD)/rules_colsel16.log
+	grep -qx 'wide_space_violations = 0' $(BUILD)/rules_colsel16.log
 
 # the sequencer through the stock flow, outside signoff; its readers' tests
 flow:

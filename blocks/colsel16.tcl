@@ -37,31 +37,28 @@ puts "* ------------------------------------------------------------"
 puts ".subckt colsel16 $ports"
 
 # column switches
+# The block is drawn (layout/colsel16.py): its wire loads come from
+# extraction, so the schematic holds no capacitor.
 for {set i 0} {$i < 16} {incr i} {
     puts "* channel $i"
     if {$i == 0} {
-        set comments {{slow SB edge, no kick into G} {starved: rise >= 1.5 ns at ff_hot} {starved: fall >= 1.5 ns at ff_hot}}
+        set comments {{slow SB edge, no kick into G} {starved: rise >= 1.5 ns at ff_hot on the drawn G} {starved: fall >= 1.5 ns at ff_hot on the drawn G}}
         set switch_comment "R_on <= 200 ohm at ss_cold; min L leaks least"
-        set wire_comment " ; select line estimate"
     } else {
         set comments {}
         set switch_comment ""
-        set wire_comment ""
     }
-    puts [join [driver $i S$i SB$i G$i 1.8u 0.5u $comments] \n]
-    puts "cwire_g$i G$i SUB 10f$wire_comment"
+    puts [join [driver $i S$i SB$i G$i 2.6u 0.9u $comments] \n]
     puts [device xsw$i BL G$i F$i SUB sg13_lv_nmos 6u 0.13u 3 $switch_comment]
 }
 
 # discharge switch
 puts "* discharge switch, same driver with a lighter load"
-puts [join [driver dis DIS DISB GDIS 2.2u 0.8u {{} {L=0.8u for the lighter load} {L=2.2u for the lighter load}}] \n]
-puts "* The DIS driver's wire loads are those of its copy drawn in the core's"
-puts "* ladder, so that BL and FORCE are released on the same edge."
-puts "cwire_disb DISB SUB 8f"
-puts "cwire_gdis GDIS SUB 5f"
+puts [join [driver dis DIS DISB GDIS 4u 1.6u {{} {L=1.6u: rise as the ladder copy's (0.8u)} {L=4u: fall as the ladder copy's (2.2u)}}] \n]
+puts "* The DIS driver's second stage is longer than its copy's in the core's"
+puts "* ladder, whose drawn wires load GDIS and DISB some 4 and 6 fF more, so"
+puts "* that BL and FORCE are released on the same edge."
 puts [device xdis BL GDIS VSS SUB sg13_lv_nmos 2u 0.13u 1 "BL < 20 mV at 15 uA"]
-puts "cwire_bl BL SUB 150f ; BL estimate, to SUB like every wire load"
 
 # Kelvin sense of BL
 puts "* BL sensed here, at the switches' common drain, on a wire that carries no"
