@@ -6,16 +6,17 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 NGSPICE  ?= ngspice
 KLAYOUT  ?= klayout
+MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 
 BUILD    := build
 
-.PHONY: all rtl layout read supply logic rules datasheet kick flow gates test-flow-netlist test test-datasheet test-flow test-seq test-cosim test-generated test-model test-logic test-rules clean
+.PHONY: all rtl layout lef read supply logic rules datasheet kick flow gates test-flow-netlist test test-datasheet test-flow test-seq test-cosim test-generated test-model test-logic test-rules clean
 
 # The routed sequencer's transistor netlist is part of the build: the read
 # bench runs it at tt for the whole IP's supply.
-all: rtl layout gates
+all: rtl layout lef gates
 
 # sequencer for ngspice d_cosim (ivlng)
 rtl: $(BUILD)/efuse_seq.vvp
@@ -23,16 +24,23 @@ rtl: $(BUILD)/efuse_seq.vvp
 $(BUILD)/efuse_seq.vvp: rtl/efuse_seq.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/efuse_seq.sv
 
-# drawn core and power-on reset, each written by its KLayout script
-layout: $(BUILD)/gds/efuse_core.gds $(BUILD)/gds/por.gds
+# drawn blocks, each written by its KLayout script, and the analog macro
+# that places them (layout/efuse_macro.py); the macro's LEF abstract is
+# written from its GDS by Magic
+BLOCKS = efuse_core colsel16 por
+layout: $(BLOCKS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/efuse_analog.gds
 
-$(BUILD)/gds/efuse_core.gds: layout/efuse_core.py | $(BUILD)
+$(BLOCKS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: layout/%.py | $(BUILD)
 	mkdir -p $(BUILD)/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/efuse_core.py -rd out=$@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/$*.py -rd out=$@
 
-$(BUILD)/gds/por.gds: layout/por.py | $(BUILD)
-	mkdir -p $(BUILD)/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/por.py -rd out=$@
+$(BUILD)/gds/efuse_analog.gds: layout/efuse_macro.py $(BLOCKS:%=$(BUILD)/gds/%.gds)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/efuse_macro.py -rd out=$@
+
+lef: $(BUILD)/lef/efuse_analog.lef
+
+$(BUILD)/lef/efuse_analog.lef: layout/efuse_analog_lef.tcl $(BUILD)/gds/efuse_analog.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/efuse_analog_lef.tcl
 
 # fuse row read at typical, every mode, with the RTL sequencer
 # The bits are printed even when the read goes wrong; the exit status
@@ -92,21 +100,19 @@ test-logic:
 logic:
 	tclsh benches/logic.tcl
 
-# own rule script: its tests, then the core's layout
+# own rule script: its tests, then the core's and the column select's layouts
 test-rules:
 	$(PYTHON) tests/rules/test_rules.py
 
 # The script prints its counts and fails only when it cannot measure, so
-# the target holds both counts to zero.
+# the target holds both counts to zero on each layout.
 rules: test-rules layout
-	$(PYTHON) layout/rules.py $(BUILD)/gds/efuse_core.gds > $(BUILD)/rules.log
-	cat $(BUILD)/rules.log
-	grep -qx 'lu_b_violations = 0' $(BUILD)/rules.log
-	grep -qx 'wide_space_violations = 0' $(BUILD)/rules.log
-	$(PYTHON) layout/rules.py $(BUILD)/gds/por.gds > $(BUILD)/rules_por.log
-	cat $(BUILD)/rules_por.log
-	grep -qx 'lu_b_violations = 0' $(BUILD)/rules_por.log
-	grep -qx 'wide_space_violations = 0' $(BUILD)/rules_por.log
+	@for cell in $(BLOCKS) efuse_analog; do \
+	    $(PYTHON) layout/rules.py $(BUILD)/gds/$$cell.gds > $(BUILD)/rules_$$cell.log || exit 1; \
+	    echo "$$cell:"; cat $(BUILD)/rules_$$cell.log; \
+	    grep -qx 'lu_b_violations = 0' $(BUILD)/rules_$$cell.log || exit 1; \
+	    grep -qx 'wide_space_violations = 0' $(BUILD)/rules_$$cell.log || exit 1; \
+	done
 
 # the sequencer through the stock flow, outside signoff; its readers' tests
 flow:
