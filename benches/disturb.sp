@@ -95,7 +95,7 @@ compose taps values 0 0 0
 compose nominal values 1 2 5
 compose fuses values 500 10k
 save v(q) v(vdd) v(ct1) v(ct2) v(ct5)
-save v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.blsc) v(xdut.xcore.sense)
+save v(xdut.xcore_outp) v(xdut.xcore_outn) v(xdut.bls) v(xdut.xcore_sense)
 
 * burst starts, 5 and 1 ns before the decision
 * Over starts from 15 ns before the decision to 4 ns into the latch's
@@ -332,8 +332,8 @@ while tap lt 3
   let rlow = 0.98*rtap
   alter rf0 = $&rlow
   tran 20p $&t_end 0 200p
-  let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
-  let din = v(xdut.blsc) - v(xdut.xcore.sense)
+  let dout = v(xdut.xcore_outp) - v(xdut.xcore_outn)
+  let din = v(xdut.bls) - v(xdut.xcore_sense)
   meas tran mlow find dout at=$&t_latch
   meas tran ilow find din at=$&t_latch
   let const.dout_low = mlow
@@ -341,8 +341,8 @@ while tap lt 3
   let rhigh = 1.02*rtap
   alter rf0 = $&rhigh
   tran 20p $&t_end 0 200p
-  let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
-  let din = v(xdut.blsc) - v(xdut.xcore.sense)
+  let dout = v(xdut.xcore_outp) - v(xdut.xcore_outn)
+  let din = v(xdut.bls) - v(xdut.xcore_sense)
   meas tran mhigh find dout at=$&t_latch
   meas tran ihigh find din at=$&t_latch
   let const.gain = (mhigh - dout_low)/(ihigh - din_low)
@@ -358,7 +358,7 @@ while tap lt 3
     alter @vsubh[pwl] = [ 0 0 1n 0 1.01n 0 ]
     alter @vnwh[pwl] = [ 0 0 1n 0 1.01n 0 ]
     tran 20p $&t_end 0 200p
-    let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+    let dout = v(xdut.xcore_outp) - v(xdut.xcore_outn)
     meas tran mquiet find dout at=$&t_latch
     let const.dquiet = mquiet
     let const.item = 0
@@ -370,7 +370,7 @@ while tap lt 3
       alter @vsubh[pwl] = [ 0 0 1n 0 1.01n 0 ]
       alter @vnwh[pwl] = [ 0 0 1n 0 1.01n 0 ]
       tran 20p $&t_end 0 200p
-      let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+      let dout = v(xdut.xcore_outp) - v(xdut.xcore_outn)
       meas tran msine find dout at=$&t_latch
       let const.dsine = msine
       alter @vsub[sin] = [ 0 10m 100meg $&start 5e7 90 ]
@@ -378,7 +378,7 @@ while tap lt 3
       alter @vsubh[pwl] = [ 0 -10m $&start -10m $&start_end 0 ]
       alter @vnwh[pwl] = [ 0 -10m $&start -10m $&start_end 0 ]
       tran 20p $&t_end 0 200p
-      let dout = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+      let dout = v(xdut.xcore_outp) - v(xdut.xcore_outn)
       meas tran mcosine find dout at=$&t_latch
       let vmod = 1000*sqrt((dsine - dquiet)^2 + (mcosine - dquiet)^2)/gain
       if vmod gt mod_pk_mv

@@ -35,8 +35,8 @@ compose tdecs values 0 0
 let sign = 0
 let worst_pct = 0
 let worst_held_pct = 0
-save v(q) v(vdd) v(lclk) v(xdut.blsc) v(xdut.xcore.sense) v(xdut.xcore.outp) v(xdut.xcore.outn)
-+ v(xdut.xcore.xlatch_op) v(xdut.xcore.xlatch_on)
+save v(q) v(vdd) v(lclk) v(xdut.bls) v(xdut.xcore_sense) v(xdut.xcore_outp) v(xdut.xcore_outn)
++ v(xdut.xcore_xlatch_op) v(xdut.xcore_xlatch_on)
 alter rf0 = 2k
 
 * flip point from the inputs at the clock's rise with the source at 0, as
@@ -45,8 +45,8 @@ tran 50p $&t_stop 0 1n
 meas tran vrail find v(vdd) at=1n
 let const.rail = vrail
 let const.half = 0.5*vrail
-meas tran vbls find v(xdut.blsc) at=$&t_latch
-meas tran vsense find v(xdut.xcore.sense) at=$&t_latch
+meas tran vbls find v(xdut.bls) at=$&t_latch
+meas tran vsense find v(xdut.xcore_sense) at=$&t_latch
 let const.centre = vsense - vbls
 
 * clocked runs first, then the clock held low
@@ -62,10 +62,10 @@ while held lt 2
     let const.input = centre + 2m*sign
     alter vf0 dc = $&input
     tran 20p $&t_stop 0 20p
-    let vod = v(xdut.xcore.outp) - v(xdut.xcore.outn)
-    let vcm = (v(xdut.xcore.outp) + v(xdut.xcore.outn))/2
-    let vlat = v(xdut.xcore.xlatch_op) - v(xdut.xcore.xlatch_on)
-    let vin = v(xdut.blsc) - v(xdut.xcore.sense)
+    let vod = v(xdut.xcore_outp) - v(xdut.xcore_outn)
+    let vcm = (v(xdut.xcore_outp) + v(xdut.xcore_outn))/2
+    let vlat = v(xdut.xcore_xlatch_op) - v(xdut.xcore_xlatch_on)
+    let vin = v(xdut.bls) - v(xdut.xcore_sense)
     * the clocked run's clock edge and decision serve the held run too
     if held eq 0
       meas tran tclk_run when v(lclk)=$&half rise=1

@@ -38,15 +38,15 @@ let edge_side = 0
 let low_known = 0
 let high_known = 0
 let vos_mv = 0
-save v(q) v(vdd) v(xdut.blsc) v(xdut.xcore.sense)
+save v(q) v(vdd) v(xdut.bls) v(xdut.xcore_sense)
 alter rf0 = 2k
 
 * centre of the search: the source at 0
 tran 50p $&t_stop 0 1n
 meas tran vrail find v(vdd) at=1n
 let const.rail = vrail
-meas tran vbls find v(xdut.blsc) at=$&t_latch
-meas tran vsense find v(xdut.xcore.sense) at=$&t_latch
+meas tran vbls find v(xdut.bls) at=$&t_latch
+meas tran vsense find v(xdut.xcore_sense) at=$&t_latch
 let centre = vsense - vbls
 let const.centre = centre
 

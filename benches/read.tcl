@@ -42,7 +42,8 @@ proc main {mode} {
     cd $work
 
     # read path with the RTL sequencer, every corner
-    set includes [list $kit_cells [file join $root blocks efuse_analog.spice] [file join $benches timing.spice]]
+    # The extracted macro comes in $SIGNOFF_NETLIST.
+    set includes [list $kit_cells [file join $benches timing.spice]]
     # d_cosim takes the sequencer through a link in the run folder: ngspice
     # lowercases the deck's strings, so a path with capitals in it (as a
     # temporary folder's may have) would not be found.

@@ -2,7 +2,6 @@
 * rig.spice   read path with bench fuses, meters and drivers
 * ------------------------------------------------------------
 .include ../blocks/efuse_analog.spice
-.include ../blocks/efuse_core.spice
 .include timing.spice
 
 * rails
@@ -12,17 +11,19 @@
 * holds a sine of nonzero phase at its starting value before its delay, so
 * a step source in series (vsubh, vnwh) cancels that level until the burst
 * starts.
-vdd   vdd  0    {vdd}
-vdig  vdig 0    {vdd}
+* vdd, vdig and iref hold a flat PWL that the power-up bench alters into
+* its ramps.
+vdd   vdd  0    dc {vdd} pwl(0 {vdd} 1 {vdd})
+vdig  vdig 0    dc {vdd} pwl(0 {vdd} 1 {vdd})
 vsub  sub  subh dc 0 sin(0 0 100meg 0 5e7)
 vsubh subh 0    dc 0 pwl(0 0 1 0)
 vnw   vnw  vnwh dc 0 sin(0 0 100meg 0 5e7)
 vnwh  vnwh vdd  dc 0 pwl(0 0 1 0)
-iref  vdd  iref {iref_ua*1u}
+iref  vdd  iref dc {iref_ua*1u} pwl(0 {iref_ua*1u} 1 {iref_ua*1u})
 riref vdd  iref 10meg
 
 xdut vdd 0 sub vnw iref f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 dis disr ben ts1 ts2 ts5 lclk q qb efuse_analog
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 dis disr ben ts1 ts2 ts5 lclk q qb porn efuse_analog
 
 * fuses, intact until a bench alters them, each with its meter
 vf0  f0  g0  0

@@ -1,17 +1,15 @@
 * ------------------------------------------------------------
-* efuse_analog.spice   read core with the column select
+* efuse_analog.spice   the analog macro: read core, column select, power-on reset
 * ------------------------------------------------------------
+* Drawn by layout/efuse_macro.py. BL runs from the column switches' common
+* drain to the core's force output and carries the read current; BLS, the
+* Kelvin sense taken at that common drain through an always-on gate in the
+* column select, carries none, so the route between the blocks stays out of
+* the sensed path. PORN is the power-on reset's output for the sequencer.
 .subckt efuse_analog VDD VSS SUB VNW IREF F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15
-+ S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 DIS DISR BEN TS1 TS2 TS5 LCLK Q QB
-xcore   VDD VSS SUB VNW IREF BLC BLSC BEN DISR TS1 TS2 TS5 LCLK Q QB efuse_core
++ S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 DIS DISR BEN TS1 TS2 TS5 LCLK Q QB PORN
+xcore   VDD VSS SUB VNW IREF BL BLS BEN DISR TS1 TS2 TS5 LCLK Q QB efuse_core
 xcolsel VDD VSS SUB VNW BL BLS F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15
 + S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 DIS colsel16
-
-* routes from the core to the column select, not drawn yet
-* About 150 um of 1 um Metal2 each. BL carries the read current, BLS none,
-* so the route's resistance stays outside the sensed path.
-rroute_bl  BLC  BL  15
-croute_bl  BLC  SUB 30f
-rroute_bls BLSC BLS 15
-croute_bls BLSC SUB 30f
+xpor    VDD VSS SUB VNW PORN por
 .ends efuse_analog

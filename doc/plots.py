@@ -216,8 +216,8 @@ def timing_plot(waves, timing, path, caption):
 # ------------------------------------------------------------
 # one read from the latency deck
 # ------------------------------------------------------------
-VECTORS = [("v(xdut.bls)", "BLS"), ("v(xdut.xcore.sense)", "SENSE"), ("v(xdut.xcore.outp)", "OUTP"),
-           ("v(xdut.xcore.outn)", "OUTN"), ("v(q)", "Q"), ("v(lclk)", "LCLK"), ("v(xdut.bl)", "BL")]
+VECTORS = [("v(xdut.bls)", "BLS"), ("v(xdut.xcore_sense)", "SENSE"), ("v(xdut.xcore_outp)", "OUTP"),
+           ("v(xdut.xcore_outn)", "OUTN"), ("v(q)", "Q"), ("v(lclk)", "LCLK"), ("v(xdut.bl)", "BL")]
 
 
 def rerun_latency(folder, work):

@@ -22,18 +22,23 @@ proc main {} {
     set iref 10e-6
     set vdd $::env(SIGNOFF_VDD)
 
-    # column switch, colsel16 alone
-    set deck [figures::deck $::work colsel "column select figures" {} [figures::body [file join $here colsel.spice]]]
-    set colsel [figures::run $deck {r_switch r_switch_75mv c_bl_column r_discharge}]
+    # Every deck runs the extracted macro in the read path's rig, which
+    # $SIGNOFF_NETLIST holds; the blocks are reached at its labelled nets.
+    set rig [figures::body [file join $root benches rig.spice]]
+    set includes [list $kit_cells [file join $root benches timing.spice]]
 
-    # mirror, reference branch and preamp, efuse_core alone
-    set deck [figures::deck $::work core "core figures" {} [figures::body [file join $here core.spice]]]
+    # column switch and discharge switch
+    set deck [figures::deck $::work colsel "column select figures" $includes \
+        "$rig\n[figures::body [file join $here colsel.spice]]"]
+    set colsel [figures::run $deck {r_switch r_switch_75mv r_discharge}]
+
+    # mirror, reference branch and preamp; all of BL's capacitance
+    set deck [figures::deck $::work core "core figures" $includes \
+        "$rig\n[figures::body [file join $here core.spice]]"]
     set core [figures::run $deck {r_ref_1k r_ref_2k r_ref_5k i_f_1k i_f_2k i_f_5k i_r_1k i_r_2k i_r_5k
-        c_bl_core c_force c_bls_core gain tau_pre_ns}]
+        c_bl_macro c_force c_bls_core gain tau_pre_ns}]
 
     # transistor flip and offset, whole path
-    set rig [figures::body [file join $root benches rig.spice]]
-    set includes [list $kit_cells [file join $root blocks efuse_analog.spice] [file join $root benches timing.spice]]
     set body "$rig\n.include [file join $root benches sequence.spice]\n[figures::body [file join $here path.spice]]"
     set deck [figures::deck $::work path "transistor flip and offset" $includes $body]
     set path [figures::run $deck {r_tap_1k r_tap_2k r_tap_5k flip_spice_1k flip_spice_2k flip_spice_5k v_offset_mv}]
@@ -58,7 +63,7 @@ proc main {} {
     }
     # The preamplifier's input capacitance loads BLS and SENSE alike; with its
     # gates on them directly it is the largest part of either side's load.
-    dict set parameters c_bl [expr {[dict get $colsel c_bl_column] + [dict get $core c_bl_core] + [dict get $core c_bls_core]}]
+    dict set parameters c_bl [expr {[dict get $core c_bl_macro] + [dict get $core c_bls_core]}]
     dict set parameters c_ref [expr {[dict get $core c_force] + [dict get $core c_bls_core]}]
     dict set parameters gain [dict get $core gain]
     dict set parameters tau_preamp [expr {1e-9 * [dict get $core tau_pre_ns]}]

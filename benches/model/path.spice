@@ -44,7 +44,7 @@ let seen_high = 0
 let v_offset = 0
 compose flips values 0 0 0
 compose taps values 0 0 0
-save v(q) v(vdd) v(ct1) v(ct2) v(ct5) v(xdut.blsc) v(xdut.xcore.sense)
+save v(q) v(vdd) v(ct1) v(ct2) v(ct5) v(xdut.bls) v(xdut.xcore_sense)
 
 * tap resistances
 op
@@ -147,8 +147,8 @@ alter vts1 dc = $&rail
 let value = const.taps[0]
 alter rf0 = $&value
 tran 100p $&t_stop 0 200p
-meas tran vbls find v(xdut.blsc) at=$&t_latch
-meas tran vsense find v(xdut.xcore.sense) at=$&t_latch
+meas tran vbls find v(xdut.bls) at=$&t_latch
+meas tran vsense find v(xdut.xcore_sense) at=$&t_latch
 let const.centre = vsense - vbls
 
 * window of 5 mV about the centre, searched from its middle half
