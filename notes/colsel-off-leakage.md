@@ -20,3 +20,15 @@ at ss_cold leaves no room for two in series at this width. The row stays at
 switch (the enable_low_leak row). At a read's 75 to 150 mV on BL, the 15 off
 switches draw 88 to 115 nA of the 15 uA at ff_hot, which the read path's
 flip rows simulate.
+
+**Attempts.** Three ways were weighed against the 2 nA, each recorded:
+1. Longer channel: measured worse, 2 to 5 times at L = 0.18 to 0.5 um (the
+   figures above and notes/switch-length-leakage.md).
+2. Two switches in series: the leakage of the stack falls, but the on
+   resistance doubles to about 330 ohm at ss_cold (164.6 ohm for one,
+   colsel16 run at 6105ea8), over the 200 ohm row, and the dummy switches
+   of the ladder would have to follow.
+3. A narrower switch: the on resistance leaves room for at most 18 % less
+   width (164.6 against 200 ohm), so at most 18 % less leakage, about
+   17.6 nA at ff_hot.
+The row stays on signoff/pending with its best figure, 21.5 nA at ff_hot.
