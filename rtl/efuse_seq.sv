@@ -34,13 +34,14 @@ module efuse_seq (
     // enable synchroniser
     // EN and the power-on reset PORN each clear it asynchronously, so a row
     // starts only once both are high, from IDLE, and the release stays
-    // synchronous to CLK. Their AND is the one combined signal in the design
-    // and is safe as a clear: it can pulse low only when an input goes low,
-    // which is a real reset; a high runt, when one input rises as the other
-    // falls, can release the clear for at most a gate delay, and a flop it
-    // leaves set is cleared again as the clear returns, before the second
-    // stage can pass it on. Every other flop is cleared by reset_n, a flop's
-    // output.
+    // synchronous to CLK through the same two flops. Their AND is the one
+    // gated clear in the design, and it cannot glitch a read: it falls only
+    // when an input falls, which is a real reset, and a high runt needs one
+    // input rising as the other falls, so it starts and ends with the clear
+    // held and both flops at 0. A clock edge inside that runt, a gate delay
+    // long, can set the first flop at most, and the returning clear resets
+    // it long before a second edge could pass it on. Every other flop is
+    // cleared by reset_n, a flop's output, which never glitches.
     logic [1:0] enable_sync;
     logic       enabled;
     logic       reset_n;
