@@ -2,7 +2,8 @@
 * powerup.sp   power-up with EN high: power-on reset, sequencer and read path
 * ------------------------------------------------------------
 * One transient (the co-simulated sequencer runs once a deck), EN tied high
-* and mode 00 from the start, two power-ups:
+* and mode 00 from the start, the clock running from VDD = 0.8 V, two
+* power-ups:
 *   A  VDD (with the pin drivers' supply) from 0 V to the corner's supply in
 *      1 ms, every node starting at 0 V, so the power-on reset's reference
 *      starts from zero current; held while the row is read;
@@ -66,6 +67,12 @@ let ib = t_on + 1u*0.8/rail
 alter @vdd[pwl] = [ 0 0 $&up_a $&rail $&t_off $&rail $&t_zero 0 $&t_on 0 $&up_b $&rail ]
 alter @vdig[pwl] = [ 0 0 $&up_a $&rail $&t_off $&rail $&t_zero 0 $&t_on 0 $&up_b $&rail ]
 alter @iref[pwl] = [ 0 0 $&ia $&iref_full $&ioff $&iref_full $&t_zero 0 $&t_on 0 $&ib $&iref_full ]
+* The clock starts when VDD reaches 0.8 V in A, the lower end of PORN's
+* release window, and runs on: every clock edge is a time step of the
+* whole macro, and below 0.8 V the power-on reset's own bench (por.toml)
+* shows PORN low; the logic bench shows the sequencer held while clocked.
+let t_clock = up_a*0.8/rail
+alter @vclk[pulse] = [ 0 $&rail $&t_clock 100p 100p 9.9n 20n ]
 * the transient's operating point takes the DC values: all at 0 V
 alter vdd dc = 0
 alter vdig dc = 0

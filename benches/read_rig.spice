@@ -3,19 +3,16 @@
 * ------------------------------------------------------------
 .include rig.spice
 
-* clock: a digital oscillator, 50 MHz with 100 ps edges. Its edges stay
-* in the event queue and reach the analog solver only through the outputs
-* they change, so a sequencer held in reset through a slow power-up ramp
-* costs no time steps.
-vclkc pclkc 0 1
-aclock pclkc clk_d clock
-.model clock d_osc cntl_array=[0 2] freq_array=[50meg 50meg] duty_cycle=0.5 init_phase=0
-+ rise_delay=100p fall_delay=100p
+* clock, 100 ps edges
+* An analog source: its edges are breakpoints, so the co-simulated
+* sequencer never sees a time step that the analog solver takes back (a
+* digital oscillator's edges did, and Icarus stopped on time reversals).
+vclk pclk 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 
 * sequencer in Icarus, reset by EN and by the macro's power-on reset PORN
 * ivlng maps the vectors onto the module's ports in declaration order, buses
 * most significant bit first.
-ainputs [pen porn ptm1 ptm0 q] [en_d porn_d tm1_d tm0_d q_d] input_bridge
+ainputs [pclk pen porn ptm1 ptm0 q] [clk_d en_d porn_d tm1_d tm0_d q_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 asequencer [clk_d en_d porn_d tm1_d tm0_d q_d]
 + [s15_d s14_d s13_d s12_d s11_d s10_d s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d

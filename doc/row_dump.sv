@@ -9,6 +9,7 @@ module row_dump;
 
     logic        clk = 1'b0;
     logic        en  = 1'b0;
+    logic        porn = 1'b1;     // the power-on reset released, VDD up
     logic [1:0]  tm  = 2'b00;
     logic        q   = 1'b0;
     logic [15:0] s;
