@@ -7,7 +7,10 @@
 * An analog source: its edges are breakpoints, so the co-simulated
 * sequencer never sees a time step that the analog solver takes back (a
 * digital oscillator's edges did, and Icarus stopped on time reversals).
-vclk pclk 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+* A second source in series, silent here, lets the power-up bench run the
+* clock in two bursts.
+vclk  pclk  pclkb pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+vclkb pclkb 0     pulse(0 0 0 100p 100p 9.9n 20n 1)
 
 * sequencer in Icarus, reset by EN and by the macro's power-on reset PORN
 * ivlng maps the vectors onto the module's ports in declaration order, buses
