@@ -25,6 +25,8 @@ import pya
 LAYERS = {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal2.text": (10, 25),
     "Metal3": (30, 0), "Metal3.text": (30, 25), "Via1": (19, 0), "Via2": (29, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 BLOCKS = ("efuse_core", "colsel16", "por")
 
@@ -67,6 +69,21 @@ def via2(cell, x, y):
 
 def via1(cell, x, y):
     via(cell, "Via1", "Metal1", "Metal2", x, y)
+
+
+def via3(cell, x, y):
+    via(cell, "Via3", "Metal3", "Metal4", x, y)
+
+
+def via4(cell, x, y):
+    via(cell, "Via4", "Metal4", "Metal5", x, y)
+
+
+def topvia1(cell, x, y):
+    # TopVia1 0.42; Metal5 0.1 and TopMetal1 0.42 around it, as in the core
+    box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    box(cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    box(cell, "TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
 def pcell(name, **parameters):
@@ -173,6 +190,7 @@ def ring(cell, w, h):
 
 
 SUPPLIES = ("VDD", "VNW", "SUB", "VSS")
+BL_MIM = 8.0    # um square, about 100 fF: BL's load matched to FORCE's
 
 
 def draw_macro(gds_dir):
@@ -233,6 +251,24 @@ def draw_macro(gds_dir):
         m3v(top, x, colsel.pin(net)[3][3] - 0.3, ly + 0.3)
         via2(top, x, ly)
         box(top, metal, x - 0.2, y1, x1 + 0.3, y2)
+    # BL's load: the reference side carries FORCE's MIM and the replica
+    # junctions, sized for BL's load; the drawn BL is some 100 fF lighter
+    # than the estimate they were sized on, so SENSE lagged BLS at the
+    # decision. A MIM on BL, over the free room above the column select,
+    # restores the balance (notes/macro-bl-load.md). Top plate BL: Metal3 ->
+    # Metal4 -> Metal5 island -> TopMetal1; bottom plate SUB from its column.
+    xm, ym = g5(bl_x + 4.0), g5(y_c + colsel.h + 3.0)
+    place(top, pcell("cmim", w=f"{BL_MIM:g}u", l=f"{BL_MIM:g}u"), xm, ym)
+    yf, xt = ym + BL_MIM - 1.5, xm - 2.1
+    via3(top, bl_x, yf)
+    box(top, "Metal4", bl_x, yf - 0.195, xt, yf + 0.195)
+    via4(top, xt, yf)
+    topvia1(top, xt, yf)
+    box(top, "TopMetal1", xt - 0.82, yf - 0.82, xm + 1.0, yf + 0.82)
+    ys = ym + 1.0
+    via3(top, x_sup["SUB"], ys)
+    box(top, "Metal4", x_sup["SUB"], ys - 0.195, xm + 0.5, ys + 0.195)
+    via4(top, xm + 0.5, ys)
     m3v(top, x_shield, y_g["SHIELD"] - 0.3, core.pin("BLS")[2] + 0.6)
     via2(top, x_shield, y_g["SHIELD"])
     via2(top, x_sup["VSS"], y_g["SHIELD"])
