@@ -3,7 +3,33 @@
 Pegmar reads the repair and ID fuse bank of a processor on IHP SG13G2
 (sg13_lv devices, 1.08 to 1.32 V, 0 to 105 C). For each fuse of a 16-fuse row it
 decides intact (0) or blown (1), and it gives the production tester two
-margin-read modes. A cascoded PMOS mirror with rppd source degeneration
+margin-read modes. It comes as a hard macro, efuse_analog, which holds the
+whole analog read path, and a SystemVerilog sequencer, efuse_seq, which the
+chip's digital flow builds beside it.
+
+**The macro.** efuse_analog is 236.12 x 194.44 um (45910 um2), drawn by
+script (layout/efuse_macro.py places the core, the column select and the
+power-on reset, each drawn by its own script, and draws the BL and BLS routes,
+the supply columns, a MIM on BL and a substrate guard ring). Its pins lie on
+its outline:
+
+| edge | pins | layer |
+|------|------|-------|
+| bottom | F0 to F15, the fuses | Metal3 |
+| left | S0 to S15, DIS (column selects and discharge), BEN, IREF | Metal2 |
+| top | VDD, VNW, SUB, VSS (1 um columns); TS1, TS2, TS5, DISR | Metal3 |
+| right | LCLK, Q, QB; PORN, the power-on reset for the sequencer | Metal2 |
+
+Its views: the GDS (`make layout`, build/gds/efuse_analog.gds), the LEF
+abstract lef/efuse_analog.lef (`make lef`, written by Magic from the GDS and
+judged by signoff's lef check), the schematic blocks/efuse_analog.spice with
+its blocks, the extracted netlist on which every read-path row is signed
+off, and a real-number model of the read path (rtl/efuse_model.sv). A
+power-on reset inside the macro holds the sequencer through PORN until VDD is
+up, so EN may be high through power-up. The picture is
+doc/efuse_analog_layout.png; the datasheet is doc/datasheet.md.
+
+**The read path.** A cascoded PMOS mirror with rppd source degeneration
 forces 15 uA into the selected fuse and into an rppd reference ladder. A
 PMOS-input preamplifier compares the two, a second gain stage (amp2) follows
 it, and a StrongARM latch decides 30 ns after each select edge. amp2 takes
@@ -14,27 +40,30 @@ well at the pair's sources, rbb bench at tt in the run of section 2); the
 substrate and well bursts reach the decision mostly through capacitance,
 which the bias does not weaken, so the measured benefit is small (the rbb
 stretch row, missed). The row's bits shift out serially, fuse 0 first,
-followed by a done flag. The core (mirror, ladder, preamplifier, amp2, latch)
-is drawn by one KLayout script and is simulated from its extracted layout; the
-column select is still a schematic. A real-number SystemVerilog model of the
-read path (rtl/efuse_model.sv) serves chip simulations, with parameters taken
-from block benches at each corner. The datasheet is doc/datasheet.md.
+followed by a done flag. A real-number SystemVerilog model of the read path
+serves chip simulations, with parameters taken from block benches on the
+extracted macro at each corner.
 
 ## 1. Block diagram
 
 ```
- IREF 10 uA ──► efuse_core (drawn) ──────────────────────────────────────────┐
-               mirror ─ IOF 15 uA ─────────────────────► BL ─┐                 │
+ efuse_analog (hard macro) ───────────────────────────────────────────────────────┐
+ IREF 10 uA ──► efuse_core (drawn) ────────────────────────────────────────────┐  │
+               mirror ─ IOF 15 uA ─────────────────────► BL ─┐                   │  │
                       ─ IOR 15 uA ─► FORCE ─► force gate ─► dummy switch ─► tap 1k/2k/5k (rppd)
                                      FORCE ◄─ discharge replica (DISR), MIM load as BL's
-                                                   sense gate ─► SENSE        │
-               preamp (pair in own well NWIN = VNW)                           │
-                      INP = BLS, INN = SENSE ─► OUTP, OUTN                    │
-               amp2 (PMOS pair, rppd loads) ─► LINP, LINN                     │
-               latch (StrongARM, NOR SR) ─► Q ────────────────────────────────┼─► efuse_seq
- colsel16: BL ─► 16 NMOS switches ─► F0..F15 (fuses to VSS); DIS ─► VSS       │
-           BL ─► always-on gate ─► BLS (Kelvin sense at the common drain)     │
- CLK, EN, TM1:0 ─► efuse_seq (SystemVerilog) ─► S15:0, DIS, DISR, BEN, TS1/2/5, LCLK; DOUT, DONE
+                                                   sense gate ─► SENSE          │  │
+               preamp (pair in own well NWIN = VNW)                             │  │
+                      INP = BLS, INN = SENSE ─► OUTP, OUTN                      │  │
+               amp2 (PMOS pair, rppd loads) ─► LINP, LINN                       │  │
+               latch (StrongARM, NOR SR) ─► Q ──────────────────────────────────┼──┼─► efuse_seq
+ colsel16 (drawn): BL ─► 16 NMOS switches ─► F0..F15 (fuses to VSS); DIS ─► VSS │  │
+           BL ─► always-on gate ─► BLS (Kelvin sense at the common drain)       │  │
+ BL, BLS routed side by side from the column select to the core, BLS shielded;  │  │
+ a MIM on BL matches its load to the reference side's                           │  │
+ por (drawn): self-biased power-on reset ─► PORN ───────────────────────────────┼──┼─► efuse_seq
+ CLK, EN, TM1:0 ─► efuse_seq (SystemVerilog; reset by EN low or PORN low)
+                   ─► S15:0, DIS, DISR, BEN, TS1/2/5, LCLK; DOUT, DONE
 ```
 
 Q is 1 when V(BLS) is above V(SENSE), that is when the fuse is above the tap.
@@ -189,8 +218,9 @@ The project needs these tools, all present on the build machine:
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, SIGNOFF OPEN means every failure is on signoff/pending |
 | ngspice 45 with d_cosim (ivlng) | every bench |
 | Icarus Verilog 13 | the sequencer in the read bench, its directed test, the logic bench, the reset test, the real-number model and the timing include's generator |
-| KLayout 0.30 with IHP's PCells | the core's layout script; the klayout Python module for the own rule script |
-| Tcl 8.6 | the read, model and logic command benches, the column-select generator, the routed netlist's SPICE writer |
+| KLayout 0.30 with IHP's PCells | the layout scripts of the core, the column select, the power-on reset and the macro; the klayout Python module for the own rule script |
+| Magic 8.3 | the macro's LEF abstract from its GDS (`make lef`) |
+| Tcl 8.6 | the read, power-up, model and logic command benches, the column-select generator, the routed netlist's SPICE writer |
 | Python 3.11 | the own rule script, the datasheet generator |
 | OpenROAD-flow-scripts (FLOW_HOME) with OpenROAD and Yosys | the sequencer through the kit's stock flow |
 | IHP SG13G2 under PDK_ROOT | device models, PCells and standard cells |
@@ -203,15 +233,17 @@ of each mode:
 
     make read
 
-It builds the sequencer and the core's layout, then runs the read path with
+It builds the sequencer and the macro's layout, then runs the read path with
 the RTL sequencer through signoff's bench row (the read bench's first run, on
-the extracted core). It exits non-zero when a bit, or DONE, is wrong, after
+the extracted macro). It exits non-zero when a bit, or DONE, is wrong, after
 printing the bits. In the fresh clone of the run of section 2, after that
 run, with an empty HOME (2026-12-26), it took 6.6 CPU-minutes of one core
 (user and system time of `/usr/bin/time`) and 6.6 minutes of wall time, and
 printed 1001110100101011 in each mode; in a fresh clone of 7e325b5, beside
-two other runs, 8.7 CPU-minutes and 17 minutes of wall time. `make layout` writes the core's
-GDS to build/gds/efuse_core.gds.
+two other runs, 8.7 CPU-minutes and 17 minutes of wall time. `make layout` writes the GDS of the
+core, the column select, the power-on reset and the macro to build/gds/, and
+`make lef` the macro's LEF to build/lef/ (the committed lef/efuse_analog.lef
+must equal it: signoff's rebuilt check).
 
 The whole IP's supply at tt adds the flow's routed sequencer on the kit's
 transistors through the first read, and prints that run's row as read out
@@ -233,7 +265,8 @@ flow's routed netlist, checks that the generated column-select netlist and
 timing include equal their generators' output, the known-answer tests of the
 command benches', logic bench's and datasheet generator's parsers, the real-number model's own closed-form checks, and the
 own rule script (LU.b and the wide-line spacing rules) with its test cases,
-then the same script on the core's layout, which must count zero.
+then the same script on the layouts of the core, the column select, the
+power-on reset and the macro, each of which must count zero.
 `make logic` runs the logic bench and the reset test around the model outside
 signoff, `make flow` the sequencer through the stock flow into build/flow,
 `make test-flow-netlist` the directed test on the routed netlist, `make gates`
@@ -254,18 +287,20 @@ The table lists the project's folders.
 
 | path | contents |
 |------|----------|
-| blocks/ | one SPICE subcircuit a block: mirror (cascoded), colsel16 (written by colsel16.tcl), ladder, preamp, amp2, latch, and the levels efuse_core and efuse_analog |
-| layout/efuse_core.py | KLayout script drawing the core, one function a block |
+| blocks/ | one SPICE subcircuit a block: mirror (cascoded), colsel16 (written by colsel16.tcl), ladder, preamp, amp2, latch, por (power-on reset), and the levels efuse_core and efuse_analog (the macro) |
+| layout/efuse_core.py, colsel16.py, por.py | KLayout scripts drawing the core (one function a block), the column select and the power-on reset |
+| layout/efuse_macro.py, efuse_analog_lef.tcl | the script that places the three into the macro and draws what joins them; the Magic script that writes its LEF |
+| lef/efuse_analog.lef | the macro's LEF abstract, written by `make lef` |
 | rtl/efuse_seq.sv | read sequencer and shift register |
 | rtl/efuse_model.sv | real-number model of the read path, for chip simulations |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: configuration, constraints, run script, report reader |
 | layout/rules.py | own measurement of LU.b and the wide-line spacing rules on a GDS |
 | benches/ | ngspice benches, one a figure group; rig.spice (fuses, meters, drivers), sequence.spice and timing.spice (written by tests/seq_timing.sv) shared by them; kick.sp, a design deck used by no row |
-| signoff/ | efuse.toml (kind models, the read path with the extracted core), core.toml (kind analog, the drawn core), the locked limits, and pending |
-| benches/read.tcl, benches/model/, benches/logic.tcl | the read, model and logic command benches; benches/figures.tcl holds their deck and figure helpers |
+| signoff/ | efuse.toml (kind models, every read-path row on the extracted macro), macro.toml, core.toml, colsel16.toml, por.toml (kind analog: each drawn cell alone, DRC, LVS, extraction and its own rows; the macro's LEF), the locked limits, and pending |
+| benches/read.tcl, benches/powerup.tcl, benches/model/, benches/logic.tcl | the read, power-up, model and logic command benches; benches/figures.tcl holds their deck and figure helpers |
 | tests/ | the sequencer's directed test, the logic bench and reset test, the timing generator, the parsers' and rule script's tests with their cases, the d_cosim smoke deck and the planted faults |
 | doc/design_review.rst | faults found by review in the plan, the first cut and the drawn core, and their fixes |
 | doc/review.md | the state of each review finding in the circuits |
 | doc/datasheet.md | the datasheet, generated by doc/datasheet.py from a sign-off run, with plots from doc/plots.py |
-| doc/efuse_core_layout.png | the core's layout, drawn by the layout script |
+| doc/efuse_analog_layout.png, doc/efuse_core_layout.png | the macro's and the core's layouts, drawn by their scripts |
 | notes/ | design failures met, each with cause and fix; latch-kick-second-stage.png drawn by doc/kick_plot.py from benches/kick.sp (`make kick`) |
