@@ -17,6 +17,10 @@ CASES = "tests/cases"
 PROJECT = f"{CASES}/datasheet_project"
 RUN = f"{CASES}/datasheet_run"
 VCD = f"{CASES}/datasheet_row.vcd"
+LEF = f"{PROJECT}/lef/efuse_analog.lef"
+# the read path (small), the drawn core (drawn), the macro, the column select, the power-on reset
+CONFIGS = ["small", "drawn", "macro", "colsel16", "por"]
+LAYOUT = ["drawn", "macro", "colsel16", "por"]
 
 passed = 0
 failed = 0
@@ -34,10 +38,11 @@ def record(ok, label):
 def generate(run=RUN, project=PROJECT, vcd=VCD):
     """(exit code, stderr, document) of one generator run."""
     output = tempfile.mktemp(suffix=".md")
-    done = subprocess.run([sys.executable, "doc/datasheet.py", "--run", run, "--project", project,
-                           "--config", "signoff/small.toml", "--config", "signoff/drawn.toml",
-                           "--read-config", "small", "--layout-config", "drawn",
-                           "--commit", "abc1234", "--date", "2026-12-25", "--vcd", vcd, "--output", output],
+    done = subprocess.run([sys.executable, "doc/datasheet.py", "--run", run, "--project", project]
+                          + [word for name in CONFIGS for word in ("--config", f"signoff/{name}.toml")]
+                          + ["--read-config", "small"]
+                          + [word for name in LAYOUT for word in ("--layout-config", name)]
+                          + ["--commit", "abc1234", "--date", "2026-12-25", "--vcd", vcd, "--output", output],
                           capture_output=True, text=True)
     text = open(output).read() if os.path.exists(output) else ""
     if os.path.exists(output):
@@ -74,6 +79,36 @@ def edit(path, old, new):
     open(path, "w").write(text.replace(old, new, 1))
 
 
+def lines_of(text, first):
+    """The cells of every table line whose first cell is first."""
+    found = []
+    for line in text.splitlines():
+        parts = [part.strip() for part in line.strip().strip("|").split("|")]
+        if line.startswith("|") and parts[0] == first:
+            found.append(parts)
+    return found
+
+
+def section(text, title):
+    """The text of one section, from its heading to the next."""
+    start = text.index(title)
+    end = text.find("\n## ", start + 1)
+    return text[start:] if end < 0 else text[start:end]
+
+
+def lef_fails(label, old, new, words):
+    """read_lef on a changed copy of the small LEF must fail naming words."""
+    with tempfile.TemporaryDirectory() as scratch:
+        path = f"{scratch}/macro.lef"
+        shutil.copy(LEF, path)
+        edit(path, old, new)
+        try:
+            datasheet.read_lef(path, "efuse_analog")
+            record(False, f"{label}: read without complaint")
+        except datasheet.Unusable as error:
+            record(words in str(error), f"{label}: {error}")
+
+
 # ------------------------------------------------------------
 # known answers
 # ------------------------------------------------------------
@@ -93,16 +128,17 @@ record(cells(text, "disturbance")[2] == "1.2 mV (tt 0.9)" and cells(text, "distu
        f"missed pending row: {cells(text, 'disturbance')}")
 record(cells(text, "model_1k")[2] == "not run" and cells(text, "model_1k")[6] == "not run, pending",
        f"row not run: {cells(text, 'model_1k')}")
-record(cells(text, "model_1k")[4] == "model against extracted core", "model view")
+record(cells(text, "model_1k")[4] == "model against extracted macro", "model view")
 record(cells(text, "rbb_benefit")[6] == "missed, stretch, gates nothing", f"stretch row: {cells(text, 'rbb_benefit')}")
 record(cells(text, "noise_estimate")[6] == "printed, estimate" and cells(text, "noise_estimate")[4].endswith(".noise"),
        f"noise row: {cells(text, 'noise_estimate')}")
 record(cells(text, "core_read")[5] == "drawn", "run column")
-record("| disturbance | missed, pending | 1.2 mV at ss_cold against 1 mV |" in text, "pending reason shown")
-record("| rbb_benefit | missed, stretch, gates nothing | 0.66 dB at tt against 3 dB |" in text, "stretch reason")
+record("| disturbance | small | missed, pending | 1.2 mV at ss_cold against 1 mV |" in text, "pending reason shown")
+record("| rbb_benefit | small | missed, stretch, gates nothing | 0.66 dB at tt against 3 dB |" in text, "stretch reason")
 record("| crossings |" in text, "part not yet built listed")
 record("| wrong_tap | small | caught | by spec:flip_2k |" in text, "planted fault listed")
-record("Its area is 16274 um2." in text, "core area")
+record(lines_of(text, "efuse_core") == [["efuse_core", "drawn", "pass: no violation", "pass: 129 devices and 15 ports match",
+                                         "pass: 1037 fF of wiring", "16274 um2"]], f"core layout: {lines_of(text, 'efuse_core')}")
 
 # Tap 5k: 4900 and 4800 ohm at tt give 4850 - 3 x 70.71; 5170 and 5390 at
 # ss_cold give 5280 - 3 x 155.6. The lower bound is tt's, 4637.9 ohm.
@@ -129,6 +165,155 @@ with tempfile.TemporaryDirectory() as scratch:
     code, error, reversed_text = generate(f"{scratch}/run")
 record(code == 0 and [cells(reversed_text, name) for name in ("leak", "gain", "flip_1k")]
        == [cells(text, name) for name in ("leak", "gain", "flip_1k")], "values in reverse order")
+
+
+# every configuration is judged and listed; the defaults are the project's five
+record("small (OPEN), drawn (PASS), macro (PASS), colsel16 (OPEN), por (PASS)" in text, "every run listed")
+defaults = datasheet.arguments(["--commit", "abc1234", "--date", "2026-12-25"])
+record(defaults.config == [f"signoff/{name}.toml" for name in ("efuse", "core", "macro", "colsel16", "por")]
+       and defaults.layout_config == ["core", "macro", "colsel16", "por"], f"defaults: {defaults.config}")
+
+# views: each drawn block alone, the read path on the extracted macro
+record(cells(text, "core_read")[4] == "extracted core alone", f"core view: {cells(text, 'core_read')}")
+record(cells(text, "macro_read")[4:] == ["extracted macro alone", "macro", "met"], f"macro row: {cells(text, 'macro_read')}")
+record(cells(text, "ron_max")[4] == "extracted column select alone", f"column select view: {cells(text, 'ron_max')}")
+record(cells(text, "por_release")[4:] == ["extracted power-on reset alone", "por", "met"],
+       f"power-on reset row: {cells(text, 'por_release')}")
+record(cells(text, "read_all")[4] == "extracted macro, RTL sequencer in Icarus", f"read view: {cells(text, 'read_all')}")
+record(cells(text, "powerup_read")[4] == "extracted macro, RTL sequencer in Icarus", "power-up read view")
+record(cells(text, "powerup_release")[4] == "extracted macro, the sequencer's pins at their reset levels",
+       f"power-up release view: {cells(text, 'powerup_release')}")
+record(cells(text, "disturbance")[4] == "extracted macro", "rig bench view")
+record(cells(text, "gain")[4] == "extracted macro" and cells(text, "rbb_benefit")[4] == "block schematics",
+       "block schematic views")
+record(cells(text, "ioff_max")[2:] == ["21.5 nA (tt 0.14)", "ss_cold", "extracted column select alone", "colsel16",
+                                       "missed, pending"], f"column select leakage: {cells(text, 'ioff_max')}")
+record("| ioff_max | colsel16 | missed, pending | 21.5 nA at ss_cold against 2 nA: out of reach with this switch |"
+       in text, "open row of another run")
+record("small: configured, schematic; drawn: layout;" in text, "signoff's netlist words by run")
+record("on the schematic\" while" not in text, "no claim that signoff calls every row on the schematic")
+
+# block diagram
+record("colsel16 (drawn)" in text and "por (drawn, self-biased)" in text and "CLK, EN, TM1:0, PORN --> efuse_seq" in text,
+       "block diagram")
+
+# hard macro from its LEF
+record("is 100 x 50 um (5000 um2), LEF class BLOCK" in text, "macro outline from SIZE")
+record(lines_of(text, "F0 to F2") == [["F0 to F2", "not given", "Metal3", "bottom", "10 to 23"]],
+       f"bus pins: {lines_of(text, 'F0 to F2')}")
+record(lines_of(text, "S0 to S1") == [["S0 to S1", "input", "Metal2", "left", "10 to 11.3"]], "left pins")
+record(lines_of(text, "Q") == [["Q", "output", "Metal2", "right", "30 to 30.26"]], f"right pin: {lines_of(text, 'Q')}")
+record(lines_of(text, "VDD")[-1] == ["VDD", "power", "Metal3", "top", "2 to 3"], f"top pin: {lines_of(text, 'VDD')}")
+record(lines_of(text, "PORN") == [["PORN", "output", "Metal2 and Metal3", "right", "35 to 40"]], "pin on two layers")
+record(lines_of(text, "LCLK") == [["LCLK", "input", "Metal2", "inside", ""]], "pin inside the outline")
+record("The LEF gives no DIRECTION for IREF, F0 to F2;" in text, "pins with no direction named")
+record("- LEF: lef/efuse_analog.lef, written by `make lef`" in text
+       and "efuse_analog/size: pass, 100 by 50 um; lef/efuse_analog.lef: pass, equals build/lef/efuse_analog.lef)" in text,
+       "LEF view with the macro run's checks")
+record("- Schematic: blocks/efuse_analog.spice, with the block files blocks/efuse_core.spice, blocks/por.spice." in text,
+       "schematic views from the macro's configuration")
+record("rtl/efuse_model.sv" in section(text, "### The hard macro"), "model view listed")
+
+# the LEF reader alone: a pin on each edge
+lef = datasheet.read_lef(LEF, "efuse_analog")
+record(lef["size"] == (100.0, 50.0) and lef["class"] == "BLOCK", f"LEF size {lef['size']}")
+found = {pin["name"]: (pin["direction"], pin["use"], sorted({rect[0] for rect in pin["rects"]}),
+                       datasheet.pin_edge(pin, lef["size"])) for pin in lef["pins"]}
+record(found == {
+    "VDD":  (None, "power", ["Metal3"], "top"),
+    "VSS":  (None, "ground", ["Metal3"], "top"),
+    "F0":   (None, None, ["Metal3"], "bottom"),
+    "F1":   (None, None, ["Metal3"], "bottom"),
+    "F2":   (None, None, ["Metal3"], "bottom"),
+    "S0":   ("input", None, ["Metal2"], "left"),
+    "S1":   ("input", None, ["Metal2"], "left"),
+    "IREF": (None, None, ["Metal2"], "left"),
+    "Q":    ("output", None, ["Metal2"], "right"),
+    "PORN": ("output", None, ["Metal2", "Metal3"], "right"),
+    "LCLK": ("input", None, ["Metal2"], "inside"),
+}, f"LEF pins: {found}")
+record(datasheet.pin_lines(lef) == [
+    ["S0 to S1", "input", "Metal2", "left", "10 to 11.3"],
+    ["IREF", "not given", "Metal2", "left", "20 to 20.26"],
+    ["F0 to F2", "not given", "Metal3", "bottom", "10 to 23"],
+    ["Q", "output", "Metal2", "right", "30 to 30.26"],
+    ["PORN", "output", "Metal2 and Metal3", "right", "35 to 40"],
+    ["VDD", "power", "Metal3", "top", "2 to 3"],
+    ["VSS", "ground", "Metal3", "top", "5 to 6"],
+    ["LCLK", "input", "Metal2", "inside", ""],
+], f"pin lines edge by edge: {datasheet.pin_lines(lef)}")
+lef_fails("missing SIZE", "  SIZE 100.000 BY 50.000 ;\n", "", "no SIZE")
+lef_fails("garbled SIZE", "SIZE 100.000 BY 50.000", "SIZE 100.000 50.000", "SIZE")
+lef_fails("pin with a wrong END", "END Q\n", "END QB\n", "the pin Q ends with a wrong END")
+lef_fails("pin with no END", "  END S0\n", "", "the pin S0 has no END")
+lef_fails("RECT of three numbers", "RECT 90.000 30.000 99.940 30.260", "RECT 90.000 30.000 99.940", "RECT of the pin Q")
+lef_fails("RECT not a number", "RECT 90.000 30.000 99.940 30.260", "RECT 90.000 30.000 99.g40 30.260", "not a number")
+lef_fails("RECT before LAYER", "      LAYER Metal2 ;\n        RECT 90.000", "        RECT 90.000", "before any LAYER")
+lef_fails("pin with no RECT", "        RECT 40.000 20.000 41.000 21.000 ;\n", "", "the pin LCLK has no RECT")
+lef_fails("pin outside the outline", "RECT 90.000 30.000 99.940 30.260", "RECT 90.000 30.000 120.000 30.260",
+          "outside the SIZE")
+lef_fails("another macro", "MACRO efuse_analog", "MACRO other", "no MACRO efuse_analog")
+
+# power-on behaviour, by corner, from the por and read-path runs
+power = section(text, "## 3. Power-on behaviour")
+record(lines_of(power, "PORN's release level") == [
+    ["PORN's release level", "VDD from 0 to the corner's supply in 1 ms, power-on reset alone", "0.8 to 1 V",
+     "0.87", "0.935", "V", "por_release (por)", "met"],
+    ["PORN's release level", "the same ramp, every node from 0 V, in the macro", "0.8 to 1 V",
+     "0.875", "0.94", "V", "powerup_release (small)", "met"]], f"release levels: {lines_of(power, 'PORN' + chr(39) + 's release level')}")
+record(lines_of(power, "PORN's fall level")[0][2:] == ["at least 0.6 V", "0.83", "0.895", "V", "por_fall (por)", "met"],
+       "fall level")
+record(lines_of(power, "hysteresis")[0][3:6] == ["40", "40", "mV"], f"hysteresis: {lines_of(power, 'hysteresis')}")
+record(lines_of(power, "quiescent current")[0][2:] == ["at most 1 uA", "0.23", "0.14", "uA", "por_iq (por)", "met"],
+       "quiescent current")
+record(lines_of(power, "PORN's release after the ramp's end")[0][3:] == ["1.66", "3.82", "us", "printed by the por bench (por)",
+                                                                        "printed"], "fast ramp delay from the logs")
+record(lines_of(power, "VDD at PORN's release")[0][3:6] == ["1.2", "1.08", "V"], "fast ramp level from the logs")
+record(lines_of(power, "start-up cases failed, of four")[0][3:5] == ["0", "0"]
+       and lines_of(power, "power-ups failed, of two")[0][6:] == ["powerup_startup (small)", "met"]
+       and lines_of(power, "errors of the first row read after each power-up")[0][6:] == ["powerup_read (small)", "met"],
+       "start-up and power-up read rows")
+record("part of the supply_current row" in power, "quiescent current counted in the supply")
+
+# integration: EN may be high through power-up; IREF up at the release; the ranges not yet measured
+integration = section(text, "## 7. Integration")
+record("EN must be low" not in text and "EN may be high through power-up" in integration, "EN rule")
+record("IREF must be up when PORN releases" in integration and "whole from 0.8 V" in integration, "IREF rule")
+record(lines_of(integration, "IREF") == [["IREF", "not yet measured", "", ""]]
+       and lines_of(integration, "CLK frequency") == [["CLK frequency", "not yet measured", "", ""]],
+       f"ranges not yet measured: {lines_of(integration, 'IREF')}")
+given = datasheet.ranges_lines([("IREF", 8, 12.5, "uA", "read_all, flip_1k", "abc1234", "2026-12-25"),
+                                ("CLK frequency", 1, None, "MHz", "latch_time", "abc1234", "2026-12-25")])
+record(given[2] == "| IREF | 8 to 12.5 uA | read_all, flip_1k | commit abc1234, 2026-12-25 |"
+       and given[3] == "| CLK frequency | not yet measured |  |  |", f"ranges as given: {given}")
+record("1. Power up with IREF at 10 uA and CLK running" in text and "EN may be high meanwhile" in text,
+       "tester's power-up step")
+
+# layout of every drawn cell, and the plots
+record(lines_of(text, "efuse_analog")[-1] == ["efuse_analog", "macro", "pass: no violation", "pass: 240 devices and 45 ports match",
+                                              "pass: 2100 fF and 0 resistors of wiring", "5000 um2"],
+       f"macro layout: {lines_of(text, 'efuse_analog')}")
+record(lines_of(text, "colsel16")[-1][5] == "2855 um2" and lines_of(text, "por")[-1][5] == "4754 um2",
+       "column select and power-on reset areas")
+record("![macro layout](efuse_analog_layout.png)" in text and "![core layout](efuse_core_layout.png)" in text,
+       "layout plots")
+
+# a power-on row not run shows so in its section
+with tempfile.TemporaryDirectory() as scratch:
+    shutil.copytree(RUN, f"{scratch}/run")
+    shutil.copytree(PROJECT, f"{scratch}/project")
+    path = f"{scratch}/run/small/spec/values.csv"
+    kept = [line for line in open(path) if not line.startswith("powerup_read,")]
+    open(path, "w").write("".join(kept))
+    path = f"{scratch}/run/small/report.json"
+    report = json.load(open(path))
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"] if item["name"] != "powerup_read"]
+    json.dump(report, open(path, "w"))
+    with open(f"{scratch}/project/signoff/pending", "a") as stream:
+        stream.write("small:spec:powerup_read   the power-up bench was not run\n")
+    code, error, pending_text = generate(f"{scratch}/run", f"{scratch}/project")
+record(code == 0 and lines_of(pending_text, "errors of the first row read after each power-up")[0][3:]
+       == ["not run", "not run", "", "powerup_read (small)", "not run, pending"], f"power-up read not run: {error}")
 
 
 # ------------------------------------------------------------
@@ -180,6 +365,17 @@ fails("missing samples", lambda run, project, vcd: shutil.rmtree(f"{run}/small/s
 fails("dump without DONE", truncate_vcd, "DONE")
 fails("garbled dump", lambda run, project, vcd: edit(vcd, "#1800000", "#1800000\nq7"), "cannot read")
 fails("missing dump", lambda run, project, vcd: os.remove(vcd), "missing")
+fails("configuration missing from the run", lambda run, project, vcd: shutil.rmtree(f"{run}/por"), "no folder por")
+fails("missing configuration", lambda run, project, vcd: os.remove(f"{project}/signoff/colsel16.toml"), "colsel16.toml is missing")
+fails("missing LEF", lambda run, project, vcd: os.remove(f"{project}/lef/efuse_analog.lef"), "efuse_analog.lef is missing")
+fails("garbled LEF", lambda run, project, vcd: edit(f"{project}/lef/efuse_analog.lef", "END F1\n", "END F\n"), "wrong END")
+fails("macro with no LEF", lambda run, project, vcd: edit(f"{project}/signoff/macro.toml", 'lef       = ["lef/{cell}.lef"]\n', ""),
+      "LEF")
+fails("missing power-on log", lambda run, project, vcd: os.remove(f"{run}/por/spec/por/ss_cold/run.log"), "run.log is missing")
+fails("fast delay printed twice",
+      lambda run, project, vcd: edit(f"{run}/por/spec/por/tt/run.log", "iq_ua", "fast_delay_us = 2.0\niq_ua"),
+      "fast_delay_us 2 times")
+fails("layout check missing", lambda run, project, vcd: edit(f"{run}/por/report.json", '"drc"', '"drc_not"'), "no drc item")
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
