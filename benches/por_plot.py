@@ -3,7 +3,7 @@
 # ------------------------------------------------------------
 # usage: python3 benches/por_plot.py --run build/por --commit abc1234
 #
-# Reads the run folders of benches/por.sp (signoff sim signoff/efuse.toml
+# Reads the run folders of benches/por.sp (signoff sim signoff/por.toml
 # por --corner C --out RUN/C, the hand corners as RUN/ss105 and RUN/ff0,
 # mismatch as RUN/mc; signoff names the hand corners ss_cold_temp_105.0 and
 # ff_hot_temp_0.0 inside them) and draws

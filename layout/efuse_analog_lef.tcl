@@ -17,11 +17,15 @@ if {[catch {
     foreach {net use} {VDD power VSS ground SUB ground VNW power} {
         port $net use $use
     }
-    # digital pins from and to the sequencer; F0..F15 and IREF stay inout
+    # digital pins from and to the sequencer
     set inputs {DIS DISR BEN TS1 TS2 TS5 LCLK}
     for {set i 0} {$i < 16} {incr i} { lappend inputs S$i }
     foreach net $inputs { port $net class input }
     foreach net {Q QB PORN} { port $net class output }
+    # the fuses carry the read current out, IREF takes it in: analog, both ways
+    set analog {IREF}
+    for {set i 0} {$i < 16} {incr i} { lappend analog F$i }
+    foreach net $analog { port $net class inout }
     file mkdir build/lef
     lef write build/lef/efuse_analog.lef -hide
     # the abstract says where it comes from

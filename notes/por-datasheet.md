@@ -45,7 +45,8 @@ and 100 us ramps run by hand; it rises once on every ramp.
 
 The plots are drawn by `python3 benches/por_plot.py --run RUN --commit C`
 from the bench's run folders (`signoff sim signoff/efuse.toml por --corner
-C --out RUN/C`, the hand corners and `--samples 40` beside them).
+C --out RUN/C` at 960e14d, the hand corners and `--samples 40` beside them;
+the bench runs in signoff/por.toml since, on the extracted block).
 
 ## Use
 

@@ -3,7 +3,8 @@
 The block (blocks/por.spice, ports VDD VSS SUB VNW PORN) holds PORN low
 until VDD is up and again when VDD dips; PORN is the sequencer's second
 asynchronous reset beside EN. Figures below are from benches/por.sp on the
-schematic at commit 960e14d (`signoff sim signoff/efuse.toml por --corner C`),
+schematic at commit 960e14d (`signoff sim signoff/efuse.toml por --corner C`,
+which listed the block then; the bench runs in signoff/por.toml since),
 and on the extracted layout by `signoff run signoff/por.toml` at commit
 c9cb6a2 (the layout of 94.5 x 50.3 um), unless a line says otherwise.
 
@@ -130,5 +131,6 @@ row and the bank side by side.
   0.945 and 0.891 V for 100 us (tt, ss_cold, ff_hot). Not in the bench.
 - The n-well to substrate junction is not extracted (kit-notes); VNW is
   VDD in every bench.
-- PORN's use in the sequencer is made elsewhere; no bench runs the two
-  together.
+- The power-up bench of signoff/efuse.toml (benches/powerup.tcl) runs the
+  macro with this block and the sequencer together: 1 ms and 1 us ramps
+  with EN high, the row read after each.
