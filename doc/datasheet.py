@@ -94,15 +94,21 @@ EDGE_UM = 0.5
 # ------------------------------------------------------------
 # operating ranges of IREF and the clock
 # ------------------------------------------------------------
-# Not from a sign-off run: separate runs sweep IREF and the clock's
-# frequency at every corner and find where a row still reads right. Their
-# figures are typed in here as given, with the rows that bound each range
-# and the commit and date of the run; None until they are known, and the
-# datasheet then says that the range is not yet measured.
+# Not from a sign-off run: separate runs of some benches at each end
+# (notes/operating-ranges.md, which lists what was run and what was not).
+# Their figures are typed in here as given, with the rows nearest their
+# limits and the commit and date of the runs; None where a range is not
+# known, and the datasheet then says that it is not yet measured.
 #   (quantity, low end, high end, unit, rows that bound it, commit, date)
 RANGES = [
-    ("IREF",            None, None, "uA",  None, None, None),
-    ("CLK frequency",   None, None, "MHz", None, None, None),
+    ("IREF",            9.0, 10.5, "uA",
+     "each end the farthest point run; nearest their limits: fuse_current_peak at ff_hot (18.62 of 20 uA "
+     "at 10.5 uA), flip_1k at ff_hot (-11.28 of -20 % at 9.0 uA); row, flip, offset, latency, disturb and "
+     "noiref benches, the macro before its MIM on BL (notes/operating-ranges.md)", "959fb33", "2026-12-26"),
+    ("CLK frequency",   45, 60, "MHz",
+     "each end the farthest point run; nearest their limits: latch_time at ss_cold (37.80 of 40 ns at "
+     "45 MHz), flip_1k at ff_hot (-10.75 of -20 % at 60 MHz); the same benches (notes/operating-ranges.md)",
+     "959fb33", "2026-12-26"),
 ]
 
 

@@ -275,13 +275,15 @@ record(lines_of(power, "start-up cases failed, of four")[0][3:5] == ["0", "0"]
        "start-up and power-up read rows")
 record("part of the supply_current row" in power, "quiescent current counted in the supply")
 
-# integration: EN may be high through power-up; IREF up at the release; the ranges not yet measured
+# integration: EN may be high through power-up; IREF up at the release; the ranges as typed in RANGES
 integration = section(text, "## 7. Integration")
 record("EN must be low" not in text and "EN may be high through power-up" in integration, "EN rule")
 record("IREF must be up when PORN releases" in integration and "whole from 0.8 V" in integration, "IREF rule")
-record(lines_of(integration, "IREF") == [["IREF", "not yet measured", "", ""]]
-       and lines_of(integration, "CLK frequency") == [["CLK frequency", "not yet measured", "", ""]],
-       f"ranges not yet measured: {lines_of(integration, 'IREF')}")
+iref_line, clock_line = lines_of(integration, "IREF"), lines_of(integration, "CLK frequency")
+record(len(iref_line) == 1 and iref_line[0][1] == "9 to 10.5 uA" and iref_line[0][3] == "commit 959fb33, 2026-12-26"
+       and len(clock_line) == 1 and clock_line[0][1] == "45 to 60 MHz"
+       and clock_line[0][3] == "commit 959fb33, 2026-12-26",
+       f"ranges as typed in: {iref_line} {clock_line}")
 given = datasheet.ranges_lines([("IREF", 8, 12.5, "uA", "read_all, flip_1k", "abc1234", "2026-12-25"),
                                 ("CLK frequency", 1, None, "MHz", "latch_time", "abc1234", "2026-12-25")])
 record(given[2] == "| IREF | 8 to 12.5 uA | read_all, flip_1k | commit abc1234, 2026-12-25 |"

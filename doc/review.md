@@ -18,7 +18,7 @@ of a deck that is not kept in the project.
 | R6 | one dummy biased unlike the column switch | flip rows | fixed: one dummy a tap, sensed at its drain |
 | R7 | the input pair's well floats | read; LVS of the core once drawn | fixed in efuse_core (NWIN tied to VNW); LVS not yet run |
 | R8 | no IREF still raises DONE | noiref at every corner; seq_tb stuck-latch cases | fixed: two check reads gate DONE |
-| R9 | power-up with EN high | seq_tb power-up case; logic bench (reads after EN's first fall) | handled by the integration rule that EN is low while VDD ramps (datasheet); with EN high through power-up DONE can still rise on a partial row (forced-state Icarus run), open in signoff/pending as done_at_power_up: a power-on reset is the fix |
+| R9 | power-up with EN high | powerup_release, powerup_startup, powerup_read (power-up bench: 1 ms and 1 us ramps, EN high, the sequencer in the loop); logic bench power-up cases; por.toml's rows | fixed: a power-on reset (blocks/por.spice, drawn in the macro) holds the sequencer through PORN, a second asynchronous reset beside EN, until VDD passes 0.8 to 1.0 V; the datasheet's rule that EN be low while VDD ramps is gone |
 | R10 | CI time of the flip rows | CI run time in the README | fixed: three taps in one transient, 8 steps from a settled bias; the read and the 120 flip samples took 29 minutes of the 42-minute run on 7 cores |
 | R11 | preamp output pole at 30 ns | preamp.tau_ns; flip rows | fixed: 2.3 to 2.6 ns (sign-off run); the BL side's own settling through the pair's 1 pF input is open (notes/flip-5k-settling.md) |
 | R12 | flip_1k at the worst corner | flip_1k at ff_hot | met: -11.6 % at ff_hot, 3 sigma of 40 samples (sign-off run) |
@@ -30,8 +30,8 @@ of a deck that is not kept in the project.
 | R15 | the 5k tap settles unlike BL | flip rows; nominal flip error per tap and corner in the README | fixed on the schematic (every tap and corner within 3 %): FORCE discharged by a copy of the DIS driver through its own pin DISR, and a MIM on FORCE for BL's wire load (notes/flip-5k-settling.md, notes/check-read-reference.md); on the extracted core with the full pair behind 10 kohm the nominal flip is -3.1 % at tt and ff_hot and down to -5.6 % at ss_cold (README), outside the 3 % aimed at |
 | R16 | bench timing apart from the sequencer's | make test-generated (benches/timing.spice equals tests/seq_timing.sv's output); latch_time | fixed: every bench takes its edges from benches/timing.spice or runs the sequencer; latency is timed from the select edge at the column select's input |
 | R17 | the offset search cannot fail | offset_window row and the planted fault discharge_inverted | fixed: a +-5 mV window (the offset_window row's own limits); each end that no decision of the bisection bounds is checked after it (R28), and a path that never decides prints +-1000 mV |
-| R18 | BL sensed at the core | flip_1k | fixed: colsel16 brings BLS from the switches' common drain through an always-on gate; the routes are 15 ohm and 30 fF each at efuse_analog |
-| R19 | wire loads to VSS on one side | disturb | fixed: every estimated wire load goes to SUB; the drawn core's come from extraction |
+| R18 | BL sensed at the core | flip_1k | fixed: colsel16 brings BLS from the switches' common drain through an always-on gate; the routes between the column select and the core are drawn in the macro, BLS beside BL with a grounded shield on its other side |
+| R19 | wire loads to VSS on one side | disturb | fixed: every wire load now comes from the extracted macro; the MIM added on BL returns to SUB |
 | R20 | flip decisions biased by the step | flip nominal at 10 ps against the bench | met: with Q read at the capture edge (T1) the bench (1 ns maximum step) and 10 ps steps give the same flips at every tap and corner to the bisection's 1.25 % step (scratch runs; notes/flip-step-size.md) |
 | R21 | benches probe unlabelled nets and repeat the rig | every bench on the extracted core | fixed: benches/rig.spice holds the fuses, meters, drivers and rails; SENSE, FORCE, OUTP and OUTN carry labels in the core's top cell |
 | R25 | the mirror is not cascoded, so BL's swing reaches PM through the output units' Cgd, and so FORCE | mirror compliance sweep and BL step, scratch benches of the mirror schematic (notes/mirror-cascode.md); flip rows; read_all | fixed: a 16u/0.5u cascode over each degenerated unit and over the master, now three units at 15 uA like each output, biased from IREF 0.4 V under VDD; IOF within 0.013 % up to 0.25 V (a 10 kohm read plus 0.1 V) and within 1 % up to 0.73 V at ss_cold; a 0 to 0.85 V step of BL moves FORCE +0.56 / -0.49 mV at tt against +2.53 / -2.42 mV before; BL's wiring capacitance to PM and to FORCE in the extraction, 7.5 and 12.4 fF before, is under 0.5 fF; on the extracted core (scratch runs of the benches) flip_1k -15.8 % at ff_hot over 40 samples, read_all 0 at every corner, fuse_current_peak 19.08 uA at ff_hot, supply 225.8 uA at tt (10 uA more in the master, 5 uA in the cascode bias) |

@@ -62,3 +62,13 @@ cycles are 267 ns, under the mirror's 300 ns, and the row still reads right.
 sequencer at tt), the model rows (model_1k, 2k, 5k, model_centre_2k),
 enable_low_leak, the logic and flow rows, the power-up rows, rbb, the
 preamplifier's rows, and flip, offset and disturbance at tt and ss_cold.
+
+**Circuit.** The runs are of 959fb33, before the 8 x 8 um MIM on BL
+(notes/macro-bl-load.md), which moved the nominal 5k flip at tt from -3.1 to
+-0.6 %; the flip figures above are of the macro without it. The variants
+were not run again on the macro with the MIM.
+
+**Benches' own instants.** flip, offset and disturb start at t_first =
+-10 ns and read, noiref and latency hold instants counted in 20 ns clocks;
+benches/timing.spice alone does not carry a clock change to them, which is
+why the clock variants edited them too.
