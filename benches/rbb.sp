@@ -7,6 +7,7 @@
 .include ../blocks/preamp.spice
 .include ../blocks/amp2.spice
 .include ../blocks/latch.spice
+.include ../blocks/colsel16.spice
 .include timing.spice
 .param t_first=-10n                 ; from the discharge's release, column selected
 * The operating point's first Newton run is skipped, as in the disturbance
