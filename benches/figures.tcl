@@ -101,14 +101,21 @@ proc figures::deck {folder name title includes body} {
 # ngspice on a deck, then its wanted figures
 # Any error line voids the run, except a failed measure that the deck
 # expects and names in may_fail.
+# ngspice's messages go to their own file: written to the same file as the
+# printed figures, a message could land inside a figure's line, as one did
+# in a fault run (r_ref_2k of the model bench at ff_hot).
 proc figures::run {deck wanted {may_fail {}}} {
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+    set messages [file rootname $deck].messages
+    if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {
         error "ngspice failed on $deck: $message"
     }
-    set channel [open $log r]
-    set text [::read $channel]
-    close $channel
+    set text ""
+    foreach path [list $log $messages] {
+        set channel [open $path r]
+        append text [::read $channel] \n
+        close $channel
+    }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error:\s*measure\s+(\w+)} $line -> measure] && $measure in $may_fail} {
             continue
