@@ -85,129 +85,155 @@ not run the sequencer itself takes its edges from it.
 ## 2. Results
 
 Every figure below was made by the clean-clone run of `.ci/run` on
-2026-12-26 (commit cd297dc, `signoff run` on signoff/core.toml and
-signoff/efuse.toml, empty HOME), unless the row says otherwise. The whole
-run took 29 minutes of wall time on 8 cores and 156 CPU-minutes
-(user and system time of `/usr/bin/time`), under the 180 CPU-minutes that
-the project keeps for a 2-core machine. The review of the drawn core
-measured 198 CPU-minutes, and the clean-clone run of bb02b85 206, with amp2,
-the cascoded mirror and the disturbance search in; the searches that bisect
-a window about the expected flip first, on the same grid, took it down
-(notes/ci-time.md). The corners are tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C)
-and ff_hot (1.32 V, 105 C). Flip and offset rows are over 40 fixed-seed
-mismatch samples a corner, and the worst corner is given.
+2026-12-26 (commit 73cd58c, `signoff run` on every configuration in
+signoff/, empty HOME), unless the row says otherwise. The whole run took
+52 minutes of wall time on 8 cores (beside a stray job of two cores for
+its first 10 minutes),
+and 262 CPU-minutes (user and system time of `/usr/bin/time`), over the
+180 CPU-minutes that the project keeps for a 2-core machine: the read
+path's rows cost more on the macro than on the core, and the power-up bench
+and its fault are new (notes/ci-time.md). The run of bd97ded before it took
+270 CPU-minutes beside other jobs, with the same figures.
+The corners are tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
+105 C). Flip and offset rows are over 40 fixed-seed mismatch samples a
+corner, and the worst corner is given.
 
-In efuse.toml the core (mirror, ladder, preamplifier, amp2, latch) is
-simulated from its extracted layout (capacitance only), while the column
-select and the routes between them are schematic with estimated wire loads.
-signoff's own table calls these rows "on the schematic" for that reason.
-The preamplifier's own rows (gain, headroom, noise) and rbb use the block
-schematics. The model rows compare the model with the transistors
-(extracted core) at each corner.
+In efuse.toml the whole analog read path is one extracted cell, the macro
+efuse_analog (core, column select, power-on reset, the BL and BLS routes and
+the MIM on BL, capacitance only), so every read-path row is measured as
+drawn; signoff's own table says "on the schematic" for the plain decks' rows
+all the same, since the kit's standard cells that drive the pins in the
+benches are schematics. The preamplifier's own rows (gain, headroom, noise)
+and rbb use block schematics. The model rows compare the model with the
+transistors (extracted macro) at each corner. macro.toml, core.toml,
+colsel16.toml and por.toml hold each drawn cell alone.
 
 | row | limit | figure | worst corner | view | state |
 |-----|-------|--------|--------------|------|-------|
-| read_typ: wrong bits, modes 00, 01, 10 | 0 | 0 | tt | extracted core | met |
-| read_all: wrong bits, every corner | 0 | 0 | all | extracted core | met |
-| fuse_current_peak | 20 uA | 17.76 uA (tt 17.68, ss_cold 17.06) | ff_hot | extracted core | met |
-| supply_current, whole IP | 250 uA | 240.4 uA (analog blocks 119.5, pin drivers 0.6, sequencer 120.3) | tt | extracted core; routed sequencer on the kit's transistors | met |
-| flip_1k, 3 sigma about the mean | +-20 % | -11.7 % (tt -9.1, ss_cold -8.3) | ff_hot | extracted core | met |
-| flip_2k, 3 sigma about the mean | +-20 % | -5.9 % (tt -5.1, ss_cold -5.4) | ff_hot | extracted core | met |
-| flip_5k, 3 sigma about the mean | +-20 % | +3.5 % (tt +3.4, ss_cold -2.7) | ff_hot | extracted core | met |
-| offset_sigma | 0.7 mV | 0.50 mV (tt 0.41, ss_cold 0.41) | ff_hot | extracted core | met |
-| latch_time, 10 kohm fuse, from the select edge at the column select | 40 ns | 34.50 ns | ss_cold | extracted core | met |
-| disturbance, the shift of the decision threshold under the bursts | 1 mV | 0.257 mV (tt 0.177, ss_cold 0.215) | ff_hot | extracted core | met |
-| enable_low_leak | 50 nA | 0.0008 nA | ff_hot | extracted core | met |
-| model_1k, model_2k, model_5k: model against transistors | +-5 % | -0.45 %, -0.49 %, -3.57 % | ff_hot, ff_hot, tt | model against extracted core | met |
+| read_typ: wrong bits, modes 00, 01, 10 | 0 | 0 | tt | extracted macro, RTL sequencer | met |
+| read_all: wrong bits, every corner | 0 | 0 | all | extracted macro, RTL sequencer | met |
+| fuse_current_peak | 20 uA | 17.74 uA (tt 17.66, ss_cold 17.06) | ff_hot | extracted macro | met |
+| supply_current, whole IP | 250 uA | 242.9 uA (macro 119.6, pin drivers 1.1, sequencer 122.2) | tt | extracted macro; routed sequencer on the kit's transistors | met |
+| flip_1k, 3 sigma about the mean | +-20 % | -9.4 % (tt -7.6, ss_cold -7.5) | ff_hot | extracted macro | met |
+| flip_2k, 3 sigma about the mean | +-20 % | -5.1 % (tt -4.5, ss_cold -4.8) | ff_hot | extracted macro | met |
+| flip_5k, 3 sigma about the mean | +-20 % | -4.2 % (tt -2.7, ff_hot -3.2) | ss_cold | extracted macro | met |
+| offset_sigma | 0.7 mV | 0.38 mV (tt 0.32, ss_cold 0.33) | ff_hot | extracted macro | met |
+| latch_time, 10 kohm fuse, from the select edge at the column select | 40 ns | 34.48 ns | ss_cold | extracted macro | met |
+| disturbance, the shift of the decision threshold under the bursts | 1 mV | 0.106 mV (ss_cold 0.079, ff_hot 0.079) | tt | extracted macro | met |
+| enable_low_leak | 50 nA | 0.0008 nA | ff_hot | extracted macro | met |
+| model_1k, model_2k, model_5k: model against transistors | +-5 % | -0.40 %, -0.40 %, -3.24 % | tt | model against extracted macro | met |
 | logic_bench: failed checks | 0 | 0 | none | logic, Icarus | met |
 | logic_reset: unknown outputs | 0 | 0 | none | logic, Icarus | met |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 4.44 ns, 0.11 ns | slow and fast | routed logic | met |
-| core_read: wrong decisions of the core alone | 0 | 0 | all | extracted core | met |
-| core DRC, LVS, extraction | clean | clean, LVS match, 28929 um2 |  | layout | met |
-| rbb_benefit (stretch) | 3 dB | +0.14 dB | tt | schematic | missed, gates nothing |
-| offset_window: nominal offset inside the checked window (own row) | +-5 mV | -0.23 mV (tt -0.08) | ss_cold, ff_hot | extracted core | met |
-| disturb_bits: reads of 500 ohm and 10 kohm fuses changed by the worst burst (own row) | 0 | 0 | all | extracted core | met |
-| noiref: DONE with no IREF (own row) | 0 | 0 | all | extracted core | met |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 4.74 ns, 0.097 ns | slow and fast | routed logic | met |
+| rbb_benefit (stretch) | 3 dB | +0.53 dB | tt | block schematics | missed, gates nothing |
+| offset_window: nominal offset inside the checked window (own row) | +-5 mV | -0.23 mV (ff_hot -0.08) | tt, ss_cold | extracted macro | met |
+| disturb_bits: reads of 500 ohm and 10 kohm fuses changed by the worst burst (own row) | 0 | 0 | all | extracted macro | met |
+| noiref: DONE with no IREF (own row) | 0 | 0 | all | extracted macro, RTL sequencer | met |
 | sequencer_gates: wrong bits out of the routed sequencer on transistors (own row) | 0 | 0 | tt | routed sequencer on the kit's transistors | met |
-| model_centre_2k: model's nominal flip against the tap (own row) | +-5 % | -1.46 % | ff_hot | model | met |
+| model_centre_2k: model's nominal flip against the tap (own row) | +-5 % | -1.21 % | ff_hot | model | met |
 | preamp_gain (own row) | 3.3 | 3.88 | ff_hot | schematic | met |
 | preamp_headroom, pair VSD (own row) | 0.13 V | 0.223 V | ff_hot | schematic | met |
 | preamp noise, input-referred rms (estimate from .noise) | none | 82 uV | tt | schematic | printed |
+| powerup_release: VDD at PORN's release, 1 ms ramp (own row) | 0.8 to 1.0 V | 0.934 V (tt 0.870, ff_hot 0.883) | ss_cold | extracted macro, pins in the sequencer's reset state | met |
+| powerup_startup: power-ups with PORN not released once between 0.8 V and the end (own row) | 0 | 0 | all | extracted macro | met |
+| powerup_read: DONE early or missing and wrong bits after a 1 ms and a 1 us ramp with EN high (own row) | 0 | 0 | all | extracted macro, RTL sequencer | met |
+| macro_read: the macro alone reads 500 ohm and 10 kohm at each tap (macro.toml) | 0 | 0 | all | extracted macro | met |
+| macro DRC, LVS, extraction, LEF, rebuilt LEF (macro.toml) | clean | clean, LVS match (318 devices, 47 ports), 45910 um2, LEF checks pass, committed LEF equal to the one built | | layout | met |
+| core_read: the core alone (core.toml) | 0 | 0 | all | extracted core | met |
+| core DRC, LVS, extraction (core.toml) | clean | clean, LVS match, 28929 um2 | | layout | met |
+| ron_max: column select's worst on-resistance (colsel16.toml, own limit) | 200 ohm | 164.6 ohm (tt 123.8, ff_hot 124.0) | ss_cold | extracted column select | met |
+| ioff_max: column select's worst off leakage, BL at VDD - 0.3 V (colsel16.toml, own limit) | 2 nA | 21.5 nA (tt 0.14, ss_cold 0.001) | ff_hot | extracted column select | missed, on signoff/pending |
+| column select DRC, LVS, extraction | clean | clean, LVS match, 2855 um2 | | layout | met |
+| por_release, por_fall, por_iq, por_startup (por.toml) | 0.8 to 1.0 V, 0.6 V, 1 uA, 0 | release 0.870, 0.934, 0.883 V; fall 0.830, 0.894, 0.839 V; 0.23, 0.14, 0.61 uA; 0 failed start-ups (tt, ss_cold, ff_hot) | | extracted power-on reset | met |
+| power-on reset DRC, LVS, extraction | clean | clean, LVS match, 4754 um2 | | layout | met |
 
 doc/datasheet.md and its plots were generated from the same run by
 `make datasheet RUN=...` (doc/datasheet.py, doc/plots.py).
 
-The four planted faults were caught in that run: discharge_inverted (the
-column select's DIS switch driven from the wrong driver stage) by
-offset_window, column_switch_small (every column switch drawn at the DIS
-switch's size, which moves the model's flip) by model_centre_2k,
+The five planted faults were caught in that run: discharge_inverted (the
+column select's DIS switch driven from the wrong driver stage, in schematic
+and layout) by offset_window, column_switch_small (every column switch drawn
+at the DIS switch's size, in schematic and layout) by model_centre_2k,
 latch_reset_at_deselect (the latch clock lowered on the deselect edge) by
-logic_bench, and preamp_inputs_swapped (BLS and SENSE joined to the wrong
-preamplifier inputs in the layout) by LVS of the core.
+logic_bench, porn_not_wired (the power-on reset left out of the sequencer's
+reset) by powerup_read, and preamp_inputs_swapped (BLS and SENSE joined to
+the wrong preamplifier inputs in the layout) by LVS of the core.
 
-**The disturbance row's measurement changed (R22).** It was the burst's
-modulation of a fixed fuse's signal: the preamplifier's differential output
-at the latch clock's rise under sine and cosine bursts, less its quiet
-value, divided by the gain there, over 500 ohm, 10 kohm and tap-valued
-fuses. On a 500 ohm fuse at the 5k tap that is some 2 % of a 57 mV signal,
-which no decision feels, and which vanishes at the flip point; it missed the
-1 mV limit (1.15 mV at ff_hot on the landed core) where no bit could change.
-The row now measures what its name says, the input-referred disturbance at
-the latch decision: at each tap the flip point is bisected on the fuse's
-series meter source, Q read at the capture instant, quiet and under sine
-and cosine bursts starting 5 and 1 ns before the decision, and the shift,
-peak over phase, is the figure; the 500 ohm and 10 kohm reads under each
-tap's worst burst are their own row (disturb_bits). The bench still prints
-the earlier figure on the same circuit, in the same run: 1.59 mV at ff_hot
-(tt 1.52, ss_cold 1.38) as the modulation, against 0.257 mV (tt 0.177,
-ss_cold 0.215) as the threshold's shift (notes/disturbance-threshold.md).
+**The power-on reset.** PORN releases between 0.87 and 0.93 V on a 1 ms ramp
+(por.toml, the block alone: 0.870, 0.934, 0.883 V at tt, ss_cold, ff_hot; the
+power-up bench on the macro gives the same within 0.1 mV), falls again 40 to
+44 mV lower (0.830, 0.894, 0.839 V), draws 0.23, 0.14 and 0.61 uA, and after
+a 1 us ramp holds the sequencer a further 1.7, 3.8 and 0.04 us while its
+reference settles (PORN then rises at the full supply). Its reference is
+self-biased; started from zero current it comes up at every corner
+(por_startup, powerup_startup). With EN high from the start of a 1 ms ramp,
+then off for 10 us and a 1 us ramp, the sequencer on the extracted macro
+reads 1001110100101011 after each release at every corner, and DONE never
+rises before the release or on a partial row (powerup_read). The
+power-up bench runs the clock in bursts from 1 us before each release,
+which a first run without the sequencer finds: every clock edge is a time
+step of the whole macro, and the logic bench shows the sequencer held while
+clocked. Outside the three corners, at ss 105 C and ff 0 C, it released at
+0.949 and 0.796 V (schematic, hand runs, notes/por-design.md); over 40
+mismatch samples at tt its release was 0.864 V with a sigma of 14.9 mV.
 
-The nominal flip error (samples 0) of each tap is given below, for the
-extracted core as in the run above, from design-time runs of the flip bench
-(`signoff sim signoff/efuse.toml flip --corner C --samples 0`, 2026-12-26,
-commit a4ec8ba, whose circuits the run above has), not from the CI run,
-which runs the mismatch samples only. The bisection's grid is 1.25 % of
-the tap.
+**The column select, drawn.** Its on-resistance is at most 164.6 ohm
+(ss_cold). Its off leakage with BL at VDD - 0.3 V is 21.5 nA a switch at
+ff_hot against the 2 nA the architecture budgeted with no voltage across an
+off switch; the 6u/0.13u switch, matched to the ladder's dummy switches,
+leaks that much at 105 C, longer channels leak more in the kit's model and
+two in series break the 200 ohm: the row stays on signoff/pending, and the
+reads' flip rows simulate its effect (notes/colsel-off-leakage.md).
+Drawn, its gate wires were lighter than estimated, and its drivers' second
+stages were lengthened to keep the select edges at 1.5 ns or more at ff_hot
+(notes/colsel-drawn-gate-edges.md). BL drawn was about 100 fF lighter than
+the load the reference side was sized on; an 8 x 8 um MIM on BL in the macro
+brings the nominal flips back within 2 % (notes/macro-bl-load.md).
+
+The nominal flip error (samples 0) of each tap on the extracted macro, from
+design-time runs of the flip bench (`signoff sim signoff/efuse.toml flip
+--corner C --samples 0`, 2026-12-26, on the macro of commit 1706291, whose
+circuits the run above has), not from the CI run, which runs the mismatch
+samples only. The bisection's grid is 1.25 % of the tap.
 
 | corner | 1k tap | 2k tap | 5k tap |
 |--------|--------|--------|--------|
-| tt      | -0.6 % | -0.6 % | +0.6 % |
+| tt      | -0.6 % | -0.6 % | -0.6 % |
 | ss_cold | -0.6 % | -0.6 % | -0.6 % |
-| ff_hot  | -1.9 % | -0.6 % | +0.6 % |
+| ff_hot  | -1.9 % | -0.6 % | -0.6 % |
 
-Every tap is within the 2 % aimed at. Before amp2, the 10 kohm input
-resistors that held the latch's kick gave the preamplifier's input a time
-constant of about 10 ns, and the nominal flip reached -5.6 % on the 5k tap at
-ss_cold (R23; notes/latch-kick-second-stage.md). Dropping them left FORCE's
-MIM too large for the drawn wiring, so SENSE lagged BLS; it is now 5 x 5 um
-(notes/flip-reference-mim.md). From the latch clock's edge to the decision
-the preamplifier's difference moves by at most 9.5 % (ss_cold, of which
-8.7 % with the clock held low; benches/kick.sp, design-time runs of
-2026-12-26, with its plot in the note).
+**Operating ranges.** Every row run held at IREF 9.0 and 10.5 uA and with
+the clock at 45 and 60 MHz (runs of 959fb33, before the MIM on BL: the row
+bench at every corner, flip, offset and disturbance at ff_hot, latency at
+ss_cold, noiref at tt; notes/operating-ranges.md lists the rows not run).
+Each end is the farthest point run, not where a row fails: nearest their
+limits were fuse_current_peak at 10.5 uA (18.62 of 20 uA at ff_hot) and
+latch_time at 45 MHz (37.80 of 40 ns at ss_cold).
 
-The supply current covers the whole IP at tt. The read bench (a command
-bench, benches/read.tcl) meters the analog blocks (vdd) and the pin drivers
-with the analog pins' charge (vdig) in the read with the RTL sequencer, and
-runs the flow's routed sequencer on the kit's standard-cell transistors
-through the same first read in its own run (benches/read_gates.sp), each
-output into an sg13g2_buf_1 like the rig's drivers and Q from a source that
-gives the latch's answers. That run reads the row out of DOUT right (own row
-sequencer_gates) and draws 120.3 uA; with 119.5 uA in the analog blocks and
-0.6 uA in the drivers the IP draws 240.4 uA, 4 % under the limit. The analog
-blocks drew 92.7 uA in the run of 16ff53b, before the second stage and the
-cascoded mirror were added. The two runs use ideal
-sources, so the sequencer's clock-edge current on a VDD shared with the
-analog blocks is in no bench; the datasheet asks for a low-impedance VDD at
-the IP. The clock tree on sg13g2_buf_2 and the selects from one window pair
-brought the sequencer down from 184 uA (notes/flow-clock-power.md).
+The supply current covers the whole IP at tt. The read bench meters the
+macro (vdd, with the power-on reset's 0.23 uA) and the pin drivers with the
+analog pins' charge (vdig) in the read with the RTL sequencer, and runs the
+flow's routed sequencer on the kit's standard-cell transistors through the
+same first read in its own run (benches/read_gates.sp), which reads the row
+out of DOUT right (sequencer_gates) and draws 122.2 uA; the IP draws
+242.9 uA, 3 % under the limit. The drivers drew 1.1 uA against 0.6 uA with
+the schematic column select: the drawn select lines and their route to the
+macro's edge load them. The two runs use ideal sources, so the sequencer's
+clock-edge current on a VDD shared with the analog blocks is in no bench;
+the datasheet asks for a low-impedance VDD at the IP.
 
-signoff/pending, which CI prints, holds the rbb stretch row (+0.14 dB
+The rbb bench instantiates the column select's schematic, which efuse.toml
+no longer lists once the macro is the one listed cell: its deck includes it
+now (the clean-clone run of bd97ded could not measure the row; this one
+did, +0.53 dB against +0.14 dB with the column select's estimated loads).
+
+signoff/pending, which CI prints, holds the rbb stretch row (+0.53 dB
 against 3 dB: the bursts reach the decision mostly through capacitance, and
-the body effect alone could give at most 2.5 dB at tt) and one finding in
-the logic (done_at_power_up: DONE can rise on a partial row when EN stays
-high through power-up; the datasheet requires EN low while VDD ramps, and a
-power-on reset is the fix). Neither gates the sign-off: both runs end
-SIGNOFF PASS, and only SIGNOFF PASS is signed off.
+the body effect alone could give at most 2.5 dB at tt) and the column
+select's off leakage (21.5 nA against the project's own 2 nA). The finding
+done_at_power_up is closed. efuse, macro, core and por end SIGNOFF PASS;
+colsel16 ends SIGNOFF OPEN, its one miss on the pending list; only SIGNOFF
+PASS is signed off.
 
 ## 3. Tools
 
@@ -235,15 +261,16 @@ of each mode:
 
 It builds the sequencer and the macro's layout, then runs the read path with
 the RTL sequencer through signoff's bench row (the read bench's first run, on
-the extracted macro). It exits non-zero when a bit, or DONE, is wrong, after
-printing the bits. In the fresh clone of the run of section 2, after that
-run, with an empty HOME (2026-12-26), it took 6.6 CPU-minutes of one core
-(user and system time of `/usr/bin/time`) and 6.6 minutes of wall time, and
-printed 1001110100101011 in each mode; in a fresh clone of 7e325b5, beside
-two other runs, 8.7 CPU-minutes and 17 minutes of wall time. `make layout` writes the GDS of the
-core, the column select, the power-on reset and the macro to build/gds/, and
-`make lef` the macro's LEF to build/lef/ (the committed lef/efuse_analog.lef
-must equal it: signoff's rebuilt check).
+the extracted macro). It exits non-zero when a bit, or DONE, is wrong, after printing the bits. In
+the working tree at commit 1706291 (the macro with the MIM on BL, whose
+circuits the run of section 2 has), beside two other jobs, on 2026-12-26, it
+took 10.0 CPU-minutes of one core (user and system time of `/usr/bin/time`)
+and 10.2 minutes of wall time, and printed 1001110100101011 in each mode; on
+the extracted core with the schematic column select it had taken 6.6
+CPU-minutes. `make layout` writes the GDS of the core, the column select,
+the power-on reset and the macro to build/gds/, and `make lef` the macro's
+LEF to build/lef/ (the committed lef/efuse_analog.lef must equal it:
+signoff's rebuilt check).
 
 The whole IP's supply at tt adds the flow's routed sequencer on the kit's
 transistors through the first read, and prints that run's row as read out
@@ -251,10 +278,10 @@ of DOUT and the three supply currents:
 
     make supply
 
-In another fresh clone of 7e325b5, run beside the first, it took 25
-CPU-minutes with the flow's build (34 minutes of wall time) and printed the
-same row from DOUT, no gate error, and 119.5, 0.6 and 120.3 uA in the analog
-blocks, pin drivers and sequencer.
+It was last run by itself at commit 98af2c7, before the macro (23
+CPU-minutes with the flow's build: the same row from DOUT, no gate error,
+119.5, 0.6 and 122.2 uA in the analog blocks, pin drivers and sequencer);
+the read bench of the run of section 2 makes the same two runs at tt.
 
 The tests run with:
 

@@ -68,3 +68,23 @@ of bb02b85 took 206 CPU-minutes in all on 8 cores.
 | guesses (.nodeset) on the buffers' inner nodes | no fewer iterations with the first Newton run skipped |
 | the first Newton run with 300 or 500 iterations | more iterations in all |
 | Q held at 0 through the operating point (.ic, as the disturbance deck does) | the same figures in 6 flip and offset decks, one at each corner; not kept |
+
+**The macro (2026-12-26).** With the read path simulated from the extracted
+macro (the column select drawn, the power-on reset, the routes and the MIM
+on BL), one flip sample at tt took 31.2 CPU-seconds run alone (sample 1 of
+the CI run of bd97ded, rerun by hand), against about 25 s a sample in the
+CI run of cd297dc; the power-on reset's devices account for some 10 % of the
+matrix load time in a flip deck (scratch run with them taken out). With
+the power-up bench, the configurations of the macro, the column select and
+the power-on reset, and the fault porn_not_wired, which reruns the power-up
+bench at every corner, the clean-clone run of bd97ded took 270 CPU-minutes
+(1 h 17 min of wall time beside two other jobs of five cores), and that of
+73cd58c, with the same figures and the rbb row measured again, 262
+CPU-minutes (15615 s user, 96 s system, 52 minutes of wall time). This is over the 180 CPU-minutes kept for a 2-core machine.
+
+Tried: KLU in place of Sparse 1.3, 7 % less CPU in a flip deck (40.2 s
+against 43.0 s, side by side); reltol 1e-3 in place of 1e-4 in the same
+deck, 25 % less (23.3 s against 31.2 s) with the same flip points, not
+kept, since the tighter reltol is what keeps the lv devices out of
+"timestep too small" (kit notes) and was not tried over every bench and
+corner. Open: the CPU of the read path's rows on the macro.
