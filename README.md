@@ -230,7 +230,8 @@ did, +0.53 dB against +0.14 dB with the column select's estimated loads).
 signoff/pending, which CI prints, holds the rbb stretch row (+0.53 dB
 against 3 dB: the bursts reach the decision mostly through capacitance, and
 the body effect alone could give at most 2.5 dB at tt) and the column
-select's off leakage (21.5 nA against the project's own 2 nA). The finding
+select's off leakage (21.5 nA against the project's own 2 nA), and the CI
+run's CPU time (262 against about 180 CPU-minutes). The finding
 done_at_power_up is closed. efuse, macro, core and por end SIGNOFF PASS;
 colsel16 ends SIGNOFF OPEN, its one miss on the pending list; only SIGNOFF
 PASS is signed off.
