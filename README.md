@@ -263,12 +263,11 @@ of each mode:
 It builds the sequencer and the macro's layout, then runs the read path with
 the RTL sequencer through signoff's bench row (the read bench's first run, on
 the extracted macro). It exits non-zero when a bit, or DONE, is wrong, after printing the bits. In
-the working tree at commit 1706291 (the macro with the MIM on BL, whose
-circuits the run of section 2 has), beside two other jobs, on 2026-12-26, it
-took 10.0 CPU-minutes of one core (user and system time of `/usr/bin/time`)
-and 10.2 minutes of wall time, and printed 1001110100101011 in each mode; on
-the extracted core with the schematic column select it had taken 6.6
-CPU-minutes. `make layout` writes the GDS of the core, the column select,
+the fresh clone of the run of section 2, after that run, with an empty HOME
+(2026-12-26), it took 9.4 CPU-minutes of one core (user and system time of
+`/usr/bin/time`) and 9.5 minutes of wall time, and printed
+1001110100101011 in each mode; on the extracted core with the schematic
+column select it had taken 6.6 CPU-minutes. `make layout` writes the GDS of the core, the column select,
 the power-on reset and the macro to build/gds/, and `make lef` the macro's
 LEF to build/lef/ (the committed lef/efuse_analog.lef must equal it:
 signoff's rebuilt check).
